@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# Makefile   builds, simulates and signs off the damsac converter
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+BUILD    ?= build
+CONFIG   := signoff/damsac.toml
+CELLS    := bias ota cmfb caparray sampler refsw intsw preamp latch phasedrv
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+VIN    ?= 0.01
+GAIN   ?= 1
+BITS   ?= 10
+CORNER ?= tt_1v80_27c
+
+export TMPDIR := /tmp
+
+.PHONY: all build netlists schematics typ convert test pytest signoff pending \
+        corners pex sndr linearity datasheet clean
+
+all: build
+
+build: netlists cosim
+
+include mk/cosim.mk
+
+# ----------------------------------------------------------------------------
+# Schematics and netlists
+# ----------------------------------------------------------------------------
+
+cells/sampler.spice: tools/sampler_cell.py
+	$(PYTHON) tools/sampler_cell.py $@
+
+# The schematics are committed; this target types them out again from the cells.
+schematics: cells/sampler.spice
+	for cell in $(CELLS); do $(PYTHON) tools/spice2sch.py write cells/$$cell.spice xschem || exit 1; done
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable home of its own, so each run gets one under build/.
+$(BUILD)/xschem/%.spice: xschem/%.sch cells/%.spice tools/spice2sch.py
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
+	cd $(BUILD)/xschem && HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' --netlist_path . --netlist_filename $*.spice $(abspath xschem/$*.sch) > $*.log 2>&1
+	test -s $@
+	$(PYTHON) tools/spice2sch.py check cells/$*.spice $@
+
+# ----------------------------------------------------------------------------
+# Conversions
+# ----------------------------------------------------------------------------
+
+typ: build
+	$(PYTHON) tools/convert.py typ
+
+convert: build
+	$(PYTHON) tools/convert.py one --vin $(VIN) --gain $(GAIN) --bits $(BITS) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: build pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Not built yet
+# ----------------------------------------------------------------------------
+
+corners pex sndr linearity datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,43 @@
+// ----------------------------------------------------------------------------
+// damsac_ctrl_cosim.sv   single-vector wrapper for d_cosim
+// ----------------------------------------------------------------------------
+
+// vlnggen sorts ports by name, so the controller is seen through one input
+// and one output vector. Port 0 of each d_cosim vector is the MSB.
+//
+// | Vector bits   | Signal                                              |
+// |---------------|-----------------------------------------------------|
+// | ins[6]        | clk                                                 |
+// | ins[5]        | rst_n                                               |
+// | ins[4]        | comp                                                |
+// | ins[3:0]      | bits[3:0]                                           |
+// | outs[21:11]   | pre phi_s az ug phi_in conv phi_1 phi_2 phi_2a phi_2s strobe |
+// | outs[10:1]    | code[9:0]                                           |
+// | outs[0]       | valid                                               |
+
+module damsac_ctrl_cosim (
+  input  logic [6:0]  ins,
+  output logic [21:0] outs
+);
+
+  damsac_ctrl ctrl (
+    .clk    (ins[6]),
+    .rst_n  (ins[5]),
+    .comp   (ins[4]),
+    .bits   (ins[3:0]),
+    .pre    (outs[21]),
+    .phi_s  (outs[20]),
+    .az     (outs[19]),
+    .ug     (outs[18]),
+    .phi_in (outs[17]),
+    .conv   (outs[16]),
+    .phi_1  (outs[15]),
+    .phi_2  (outs[14]),
+    .phi_2a (outs[13]),
+    .phi_2s (outs[12]),
+    .strobe (outs[11]),
+    .code   (outs[10:1]),
+    .valid  (outs[0])
+  );
+
+endmodule

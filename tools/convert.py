@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# convert.py   runs damsac conversions and prints codes
+# ----------------------------------------------------------------------------
+"""Run the convert bench through `signoff sim` and print each code with its error.
+
+    convert.py typ
+    convert.py one --vin -0.035 --gain 8 --bits 10 --corner ss_1v62_70c
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIG = "signoff/damsac.toml"
+LIMITS = Path("signoff/damsac.limits.toml")
+TYPICAL = "tt_1v80_27c"
+FULL_SCALE = 0.8
+RESIDUES = 10
+
+
+class ConvertError(Exception):
+    """A request that must not run, or a run whose output cannot be read."""
+
+
+# ----------------------------------------------------------------------------
+# Requests
+# ----------------------------------------------------------------------------
+
+def corners(limits=LIMITS):
+    return [corner["name"] for corner in tomllib.loads(Path(limits).read_text())["corner"]]
+
+
+def typical_inputs(limits=LIMITS):
+    for row in tomllib.loads(Path(limits).read_text())["spec"]:
+        if row["name"] == "codes_typ":
+            return list(row["at"]["vin"])
+    raise ConvertError(f"{limits} has no codes_typ row")
+
+
+def check_request(vin, gain, bits, corner, known):
+    """Refuse a request outside the converter's range before anything runs."""
+    if gain != int(gain) or not 1 <= gain <= 8:
+        raise ConvertError(f"GAIN={gain:g} is outside 1 to 8")
+    if bits != int(bits) or not 6 <= bits <= 10:
+        raise ConvertError(f"BITS={bits:g} is outside 6 to 10")
+    if abs(vin) > FULL_SCALE / gain:
+        raise ConvertError(f"VIN={vin:g} V is outside full scale at gain x{int(gain)} (+-{FULL_SCALE / gain:g} V)")
+    if corner not in known:
+        raise ConvertError(f"CORNER={corner} is not one of {', '.join(known)}")
+
+
+# ----------------------------------------------------------------------------
+# Output of signoff sim
+# ----------------------------------------------------------------------------
+
+def parse_runs(text):
+    """{vin: {figure: value}} from the summary lines that `signoff sim` prints for the convert bench."""
+    runs = {}
+    for line in text.splitlines():
+        match = re.match(r"convert (.*?): (.*)$", line)
+        if not match:
+            continue
+        where = re.search(r"vin=(\S+?)(?:[ ,)]|$)", match[1])
+        if not where:
+            raise ConvertError(f"no vin in the line: {line}")
+        if "runs failed" in match[2] or "=" not in match[2]:
+            raise ConvertError(f"the run failed: {line}")
+        figures = {}
+        for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$|\s)", match[2]):
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise ConvertError(f"{name}={value} is not a number in: {line}") from None
+        for needed in ("code", "error_lsb"):
+            if needed not in figures:
+                raise ConvertError(f"no {needed} in: {line}")
+        runs[float(where[1])] = figures
+    if not runs:
+        raise ConvertError("signoff sim printed no convert run")
+    return runs
+
+
+def residue_lines(figures):
+    found = [(k, figures[f"residue{k}"]) for k in range(1, RESIDUES + 1) if f"residue{k}" in figures]
+    return [f"  residue before decision {k:2d}: {value * 1e3:9.3f} mV" for k, value in found]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def simulate(corner, at):
+    command = ["signoff", "sim", CONFIG, "convert", "--corner", corner, "--samples", "0"]
+    for name, values in at.items():
+        command += ["--at", f"{name}={','.join(f'{value:g}' for value in values)}"]
+    done = subprocess.run(command, capture_output=True, text=True)
+    sys.stderr.write(done.stderr)
+    if "convert " not in done.stdout:
+        raise ConvertError(f"signoff sim failed:\n{done.stdout}")
+    return done.stdout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("mode", choices=["typ", "one"])
+    parser.add_argument("--vin", type=float, default=0.01)
+    parser.add_argument("--gain", type=float, default=1)
+    parser.add_argument("--bits", type=float, default=10)
+    parser.add_argument("--corner", default=TYPICAL)
+    args = parser.parse_args(argv)
+    try:
+        if args.mode == "typ":
+            inputs = typical_inputs()
+            runs = parse_runs(simulate(TYPICAL, {"vin": inputs}))
+            print(f"{'vin (V)':>10} {'code':>6} {'error (LSB)':>12}   at {TYPICAL}, schematic")
+            for vin in inputs:
+                if vin not in runs:
+                    raise ConvertError(f"no run at vin={vin}")
+                print(f"{vin:10.4f} {runs[vin]['code']:6.0f} {runs[vin]['error_lsb']:12.2f}")
+            return 0
+        check_request(args.vin, args.gain, args.bits, args.corner, corners())
+        runs = parse_runs(simulate(args.corner, {"vin": [args.vin], "gain": [args.gain], "bits": [args.bits]}))
+        figures = next(iter(runs.values()))
+        print(f"vin {args.vin:g} V, gain x{args.gain:g}, {args.bits:g} bits, {args.corner}, schematic")
+        print(f"  code {figures['code']:.0f}, error {figures['error_lsb']:.2f} LSB")
+        print("\n".join(residue_lines(figures)))
+        return 0
+    except ConvertError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
