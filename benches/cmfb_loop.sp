@@ -77,8 +77,8 @@ Ldivn   divn  inn   1e12
 Lbrk    vcmfb     vcmfb_ota  1e12
 Cinj    vcmfb_ota injc       1
 Vinj    injc      0          dc 0 ac 1 180
-XMrep1  avdd vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=1
-XMrep2  avdd vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=1
+XMrep1  avdd vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=33.6 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78 m=1
+XMrep2  avdd vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=33.6 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78 m=1
 
 * measures
 .save v(vcmfb)

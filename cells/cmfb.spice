@@ -32,7 +32,7 @@ XM7 sb nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 
 XM8 rb nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ matches XM5
 
 * loads
-XM9 vcmfb vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1 $ wide lvt diode leaves headroom for XM1 at 1.3 V
-XM10 ref ref avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1 $ matches XM9
+XM9 vcmfb vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ lvt diode leaves headroom for XM1, small gate load keeps the CM pole high
+XM10 ref ref avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ matches XM9
 
 .ends cmfb

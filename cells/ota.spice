@@ -8,10 +8,13 @@ XM1 x0n inp tail avss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16
 XM2 x0p inn tail avss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ matches XM1
 
 * tail
-XM3a tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ cmfb tail copy
-XM3b tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ cmfb tail copy
-XM3c tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ cmfb tail copy
-XM3 tail nbias avss avss sky130_fd_pr__nfet_01v8 L=2 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1 $ unit-type share, the mix with XM3a-c holds the output common mode over corners
+XM3a tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ seven units of the cmfb tail, so the cmfb share balances stage 1 at zero error
+XM3b tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ matches XM3a
+XM3c tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ matches XM3a
+XM3d tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ matches XM3a
+XM3e tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ matches XM3a
+XM3f tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ matches XM3a
+XM3g tail nbias avss avss sky130_fd_pr__nfet_01v8 L=4 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 m=1 $ matches XM3a
 
 * cascodes
 XM4 x1n vcas x0n avss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ lifts stage 1 output resistance above the loads
@@ -23,10 +26,8 @@ XM7 vcas vcas stack avss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd
 XM8 stack stack avss avss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ matches XM7
 
 * stage 1 loads
-XM9 x1n pbias avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1 $ fixed share from pbias, long Early voltage
-XM10 x1p pbias avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m=1 $ matches XM9
-XM11 x1n vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=1 $ common-mode share, same density as the cmfb diode
-XM12 x1p vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=1 $ matches XM11
+XM11 x1n vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=33.6 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78 m=1 $ whole stage 1 load, 7/4 of the cmfb diode less 4% for its higher drain voltage
+XM12 x1p vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=33.6 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78 m=1 $ matches XM11
 
 * output stage
 XM13 outp x1n avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ lvt keeps x1n high enough for the cascode

@@ -125,13 +125,13 @@ C {devices/lab_pin.sym} 1380 1070 0 1 {name=l_XM8_2 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1380 1040 0 1 {name=l_XM8_3 sig_type=std_logic lab=avss}
 T {matches XM5} 1420 1080 0 0 0.2 0.2 {layer=13}
 T {loads} 0 1180 0 0 0.4 0.4 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=M9 L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1300 0 0 {name=M9 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 1330 0 1 {name=l_XM9_0 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 80 1300 0 0 {name=l_XM9_1 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 120 1270 0 1 {name=l_XM9_2 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 120 1300 0 1 {name=l_XM9_3 sig_type=std_logic lab=avdd}
-T {wide lvt diode leaves headroom for XM1 at 1.3 V} 160 1340 0 0 0.2 0.2 {layer=13}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=M10 L=2 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt diode leaves headroom for XM1, small gate load keeps the CM pole high} 160 1340 0 0 0.2 0.2 {layer=13}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=M10 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 1330 0 1 {name=l_XM10_0 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 500 1300 0 0 {name=l_XM10_1 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 540 1270 0 1 {name=l_XM10_2 sig_type=std_logic lab=avdd}

@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 120 1010 0 1 {name=l_XMNprgp_0 sig_type=std_logic lab=gi
 C {devices/lab_pin.sym} 80 1040 0 0 {name=l_XMNprgp_1 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 120 1070 0 1 {name=l_XMNprgp_2 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 120 1040 0 1 {name=l_XMNprgp_3 sig_type=std_logic lab=avss}
-T {lifts inputs and outputs off 0 V before unity gain closes} 160 1080 0 0 0.2 0.2 {layer=13}
+T {holds the OTA inputs at vcm, so the input pair conducts before unity gain closes} 160 1080 0 0 0.2 0.2 {layer=13}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1040 0 0 {name=MPprgp L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 1070 0 1 {name=l_XMPprgp_0 sig_type=std_logic lab=ginp}
 C {devices/lab_pin.sym} 500 1040 0 0 {name=l_XMPprgp_1 sig_type=std_logic lab=preb}
@@ -137,40 +137,31 @@ C {devices/lab_pin.sym} 1380 1040 0 1 {name=l_XMPprgn_3 sig_type=std_logic lab=a
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1780 1040 0 0 {name=MNprop L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1010 0 1 {name=l_XMNprop_0 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1760 1040 0 0 {name=l_XMNprop_1 sig_type=std_logic lab=pre}
-C {devices/lab_pin.sym} 1800 1070 0 1 {name=l_XMNprop_2 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1800 1070 0 1 {name=l_XMNprop_2 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1800 1040 0 1 {name=l_XMNprop_3 sig_type=std_logic lab=avss}
+T {shorts the outputs and leaves their common mode to the cmfb loop, whose stage 1 a tie to vcm would leave at a rail} 1840 1080 0 0 0.2 0.2 {layer=13}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1040 0 0 {name=MPprop L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1070 0 1 {name=l_XMPprop_0 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2180 1040 0 0 {name=l_XMPprop_1 sig_type=std_logic lab=preb}
-C {devices/lab_pin.sym} 2220 1010 0 1 {name=l_XMPprop_2 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2220 1010 0 1 {name=l_XMPprop_2 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2220 1040 0 1 {name=l_XMPprop_3 sig_type=std_logic lab=avdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1300 0 0 {name=MNpron L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 1270 0 1 {name=l_XMNpron_0 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 80 1300 0 0 {name=l_XMNpron_1 sig_type=std_logic lab=pre}
-C {devices/lab_pin.sym} 120 1330 0 1 {name=l_XMNpron_2 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 120 1300 0 1 {name=l_XMNpron_3 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1300 0 0 {name=MPpron L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 1330 0 1 {name=l_XMPpron_0 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 500 1300 0 0 {name=l_XMPpron_1 sig_type=std_logic lab=preb}
-C {devices/lab_pin.sym} 540 1270 0 1 {name=l_XMPpron_2 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 540 1300 0 1 {name=l_XMPpron_3 sig_type=std_logic lab=avdd}
-T {wire estimates} 0 1440 0 0 0.4 0.4 {layer=8}
-C {capa.sym} 100 1560 0 0 {name=Cest_ginp m=1 value=5f}
-C {devices/lab_pin.sym} 100 1530 0 0 {name=l_Cest_ginp_0 sig_type=std_logic lab=ginp}
-C {devices/lab_pin.sym} 100 1590 0 0 {name=l_Cest_ginp_1 sig_type=std_logic lab=avss}
-T {wire estimate} 160 1600 0 0 0.2 0.2 {layer=13}
-C {capa.sym} 520 1560 0 0 {name=Cest_ginn m=1 value=5f}
-C {devices/lab_pin.sym} 520 1530 0 0 {name=l_Cest_ginn_0 sig_type=std_logic lab=ginn}
-C {devices/lab_pin.sym} 520 1590 0 0 {name=l_Cest_ginn_1 sig_type=std_logic lab=avss}
-C {capa.sym} 940 1560 0 0 {name=Cest_zp m=1 value=5f}
-C {devices/lab_pin.sym} 940 1530 0 0 {name=l_Cest_zp_0 sig_type=std_logic lab=zp}
-C {devices/lab_pin.sym} 940 1590 0 0 {name=l_Cest_zp_1 sig_type=std_logic lab=avss}
-C {capa.sym} 1360 1560 0 0 {name=Cest_zn m=1 value=5f}
-C {devices/lab_pin.sym} 1360 1530 0 0 {name=l_Cest_zn_0 sig_type=std_logic lab=zn}
-C {devices/lab_pin.sym} 1360 1590 0 0 {name=l_Cest_zn_1 sig_type=std_logic lab=avss}
-C {capa.sym} 1780 1560 0 0 {name=Cest_outp m=1 value=15f}
-C {devices/lab_pin.sym} 1780 1530 0 0 {name=l_Cest_outp_0 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1780 1590 0 0 {name=l_Cest_outp_1 sig_type=std_logic lab=avss}
-C {capa.sym} 2200 1560 0 0 {name=Cest_outn m=1 value=15f}
-C {devices/lab_pin.sym} 2200 1530 0 0 {name=l_Cest_outn_0 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2200 1590 0 0 {name=l_Cest_outn_1 sig_type=std_logic lab=avss}
+T {wire estimates} 0 1180 0 0 0.4 0.4 {layer=8}
+C {capa.sym} 100 1300 0 0 {name=Cest_ginp m=1 value=5f}
+C {devices/lab_pin.sym} 100 1270 0 0 {name=l_Cest_ginp_0 sig_type=std_logic lab=ginp}
+C {devices/lab_pin.sym} 100 1330 0 0 {name=l_Cest_ginp_1 sig_type=std_logic lab=avss}
+T {wire estimate} 160 1340 0 0 0.2 0.2 {layer=13}
+C {capa.sym} 520 1300 0 0 {name=Cest_ginn m=1 value=5f}
+C {devices/lab_pin.sym} 520 1270 0 0 {name=l_Cest_ginn_0 sig_type=std_logic lab=ginn}
+C {devices/lab_pin.sym} 520 1330 0 0 {name=l_Cest_ginn_1 sig_type=std_logic lab=avss}
+C {capa.sym} 940 1300 0 0 {name=Cest_zp m=1 value=5f}
+C {devices/lab_pin.sym} 940 1270 0 0 {name=l_Cest_zp_0 sig_type=std_logic lab=zp}
+C {devices/lab_pin.sym} 940 1330 0 0 {name=l_Cest_zp_1 sig_type=std_logic lab=avss}
+C {capa.sym} 1360 1300 0 0 {name=Cest_zn m=1 value=5f}
+C {devices/lab_pin.sym} 1360 1270 0 0 {name=l_Cest_zn_0 sig_type=std_logic lab=zn}
+C {devices/lab_pin.sym} 1360 1330 0 0 {name=l_Cest_zn_1 sig_type=std_logic lab=avss}
+C {capa.sym} 1780 1300 0 0 {name=Cest_outp m=1 value=15f}
+C {devices/lab_pin.sym} 1780 1270 0 0 {name=l_Cest_outp_0 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1780 1330 0 0 {name=l_Cest_outp_1 sig_type=std_logic lab=avss}
+C {capa.sym} 2200 1300 0 0 {name=Cest_outn m=1 value=15f}
+C {devices/lab_pin.sym} 2200 1270 0 0 {name=l_Cest_outn_0 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2200 1330 0 0 {name=l_Cest_outn_1 sig_type=std_logic lab=avss}
