@@ -5,7 +5,7 @@ One damsac conversion of a DC input from the operating point
 .param vin=0.01 gain=1 bits=10
 .param clk_delay=2.5u rst_release=1u
 .param period=2.5u
-.param t_code={clk_delay+35*period+1u}
+.param t_code={clk_delay+14*period+1u}
 
 .include ../spice/damsac.spice
 .include pins.inc

@@ -5,7 +5,7 @@ Two damsac conversions at -90 and +90 mV with gain x8
 .param vin_low=-0.09 vin_high=0.09 gain=8 bits=10
 .param clk_delay=2.5u rst_release=1u
 .param period=2.5u frame={16*period}
-.param t_low={clk_delay+35*period+1u} t_high={t_low+frame}
+.param t_low={clk_delay+14*period+1u} t_high={t_low+frame}
 
 .include ../spice/damsac.spice
 .include pins.inc

@@ -6,7 +6,7 @@ damsac start-up from 0 V through a 10 us supply ramp
 .param ramp=10u rst_release=30u period=2.5u
 .param clk_delay={period/2}
 .param frame1={rst_release+clk_delay} frame2={frame1+16*period}
-.param t_code={frame2+35*period+1u}
+.param t_code={frame2+14*period+1u}
 .param vcm_level=0.9 vref_level=0.8
 .param lsb={1.6/1024/gain}
 .param gcode={gain-1}
