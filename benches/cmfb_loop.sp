@@ -74,15 +74,15 @@ Ldivn   divn  inn   1e12
 * loop break at vcmfb
 * The OTA side is driven, and the cmfb side keeps the gate load of the two
 * OTA load devices it drives through replicas.
-Lbrk    vcmfb     vcmfb_ota  1e12
-Cinj    vcmfb_ota injc       1
+Lbrk    vcmfb     vcmfb_ota  1e10
+Cinj    vcmfb_ota injc       1u
 Vinj    injc      0          dc 0 ac 1 180
 XMrep1  avdd vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=33.6 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78 m=1
 XMrep2  avdd vcmfb avdd avdd sky130_fd_pr__pfet_01v8_lvt L=2 W=33.6 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78 m=1
 
 * measures
 .save v(vcmfb)
-.ac dec 40 1 1g
+.ac dec 40 1 100meg
 .meas ac cm_ugf_hz        when vdb(vcmfb)=0
 .meas ac cm_phase         find vp(vcmfb) when vdb(vcmfb)=0
 .meas ac phase_margin_deg param='180+cm_phase*180/3.14159265'

@@ -72,10 +72,10 @@ Rvcmp   vcm   divp  1g
 Rvcmn   vcm   divn  1g
 Ldivp   divp  fbp   1e12
 Ldivn   divn  fbn   1e12
-Lbrkp   fbp   inp   1e12
-Lbrkn   fbn   inn   1e12
-Cinjp   inp   injp  1
-Cinjn   inn   injn  1
+Lbrkp   fbp   inp   1e10
+Lbrkn   fbn   inn   1e10
+Cinjp   inp   injp  1u
+Cinjn   inn   injn  1u
 Vinjp   injp  0     dc 0 ac 1
 Vinjn   injn  0     dc 0 ac 1 180
 
@@ -83,7 +83,7 @@ Vinjn   injn  0     dc 0 ac 1 180
 * The gates are driven with +1 and -1, so by symmetry v(fbn) is the loop
 * gain and v(outp) the open-loop gain.
 .save v(fbn) v(outp) v(outn) i(Vota) i(Vcmfb)
-.ac dec 40 1 1g
+.ac dec 40 1 100meg
 .meas ac loop_ugf_hz      when vdb(fbn)=0
 .meas ac loop_phase       find vp(fbn) when vdb(fbn)=0
 .meas ac phase_margin_deg param='180+loop_phase*180/3.14159265'
@@ -101,9 +101,9 @@ Vinjn   injn  0     dc 0 ac 1 180
 
 .control
 set num_threads=1
-tran 10n 200n
-meas tran iota avg i(Vota) from=100n to=200n
-meas tran icmfb avg i(Vcmfb) from=100n to=200n
+op
+let iota = i(Vota)
+let icmfb = i(Vcmfb)
 let ota_current_ua = iota*1e6
 let cmfb_current_ua = icmfb*1e6
 echo "ota_current_ua = $&ota_current_ua"

@@ -42,15 +42,15 @@ Rvcmp   vcm   divp  1g
 Rvcmn   vcm   divn  1g
 Ldivp   divp  inp   1e12
 Ldivn   divn  inn   1e12
-Cinjp   inp   injp  1
-Cinjn   inn   injn  1
+Cinjp   inp   injp  1u
+Cinjn   inn   injn  1u
 Vinjp   injp  0     dc 0 ac 1
 Vinjn   injn  0     dc 0 ac 1 180
 
 * measures
 * The gates are driven with +1 and -1, so by symmetry v(fbn) is the loop gain.
 .save v(fbn)
-.ac dec 40 1 1g
+.ac dec 40 1 100meg
 .meas ac loop_ugf_hz      when vdb(fbn)=0
 .meas ac loop_phase       find vp(fbn) when vdb(fbn)=0
 .meas ac phase_margin_deg param='180+loop_phase*180/3.14159265'

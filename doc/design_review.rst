@@ -44,7 +44,7 @@ Each case below was worked through the plan before design started and broke it. 
    * - 6
      - After a supply ramp at ss_1v62_0c the OTA in unity gain starts with inputs and outputs at 0 V, its input pair and output devices are off, and the kick through Coff cannot lift it, so no conversion works.
      - high
-     - A preset ties the OTA inputs and outputs to vcm during reset and the first half cycle of PhiS, before the unity-gain switch closes.
+     - A preset holds the OTA inputs at vcm and shorts its two outputs together during reset and the first half cycle of PhiS, before the unity-gain switch closes. Tying the outputs to vcm as first planned broke the common-mode loop and let the OTA fall to 0 V once released (damsac design failures, entry 6).
      - Row startup (startup bench from 0 V with uic, followed by the first valid conversion).
    * - 7
      - At +0.75 V and ss_1v62_0c the outputs sit at 1.275 and 0.525 V, far outside a weak-inversion pair's linear range, so the common-mode loop gain collapses and the common mode drifts beyond the swing margin.
@@ -67,7 +67,7 @@ Each case below was worked through the plan before design started and broke it. 
      - GBW is held to 2.2 MHz or more at ss_1v62_70c and 5 MHz or less at ff_1v98_0c, and the unity-gain loop has a row of its own.
      - Rows ota_pm (ota_loop bench) and ota_pm_sampling (ota_sampling_loop bench).
    * - 11
-     - The preset ties the OTA outputs to vcm through all of reset, so an OTA with no bias current reads 0.9 V and meets the start-up limit. If it falls to 0 V once the preset opens, no row sees it, since the start-up figure was already met and the other benches start from an operating point.
+     - The preset as first planned tied the OTA outputs to vcm through all of reset, so an OTA with no bias current read 0.9 V and met the start-up limit. If it falls to 0 V once the preset opens, no row sees it, since the start-up figure was already met and the other benches start from an operating point.
      - high
      - The start-up figure is reported as 999 us unless the output common mode is within 20 mV of 0.9 V at the end of PhiS of the first two frames after reset, with the preset open, valid stays low in the first frame, and the first valid code is right.
      - Row startup (startup bench). The planted fault that kills the OTA bias is not built yet.
