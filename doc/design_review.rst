@@ -70,4 +70,4 @@ Each case below was worked through the plan before design started and broke it. 
      - The preset as first planned tied the OTA outputs to vcm through all of reset, so an OTA with no bias current read 0.9 V and met the start-up limit. If it falls to 0 V once the preset opens, no row sees it, since the start-up figure was already met and the other benches start from an operating point.
      - high
      - The start-up figure is reported as 999 us unless the output common mode is within 20 mV of 0.9 V at the end of PhiS of the first two frames after reset, with the preset open, valid stays low in the first frame, and the first valid code is right.
-     - Row startup (startup bench). The planted fault that kills the OTA bias is not built yet.
+     - Row startup (startup bench). A copy of the startup bench whose OTA had its nbias and pbias tied off, run once by hand at tt_1v80_27c outside CI, reported settle_us = 999 with the common mode at 1.164 and 0.974 V and the first valid code 0. The planted fault that kills the OTA bias in CI is not built yet.

@@ -47,3 +47,7 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - One conversion run took about 2.9 CPU minutes at tt_1v80_27c.
      - The conversion benches read the code of the second frame, so each run simulated two frames.
      - The code is read 1 us after the rising edge that loads it in the first frame, and a run is one frame again (about 1 CPU minute).
+   * - 9
+     - The ota_loop bench at ff_1v98_0c aborted its current measurement with "timestep too small", and its AC sweep gave a loop crossing at 117 MHz and a phase margin of 274 degrees, although the operating point was symmetric and sound.
+     - The loop break used 1e12 H inductors with 1 F injection capacitors and swept to 1 GHz, a range of admittances beyond double precision, so the AC solution was numerical noise above a few hundred hertz; the transient through the same inductors could not start.
+     - The break is now 1e10 H with 1 uF injection capacitors, swept to 100 MHz, in all three OTA and CMFB loop benches, and the block currents are read from the operating point. The figures at tt_1v80_27c did not move, and ff_1v98_0c gives 78.7 degrees.
