@@ -50,7 +50,7 @@ Every figure below is from the schematic (leaf cells netlisted by xschem, wire l
 
 Other figures of the same runs: OTA open-loop gain 79.8 to 80.7 dB, GBW 2.02 MHz (ss_1v62_70c) to 4.03 MHz (ff_1v98_0c), OTA 8.6 to 9.2 µA and cmfb 0.73 to 0.97 µA (ota_loop bench); the output common mode at the end of ΦS in the first two frames after start-up 0.895 to 0.900 V (startup bench). The GBW at ss_1v62_70c is below the 2.2 MHz budget of the OTA and is listed in signoff/pending.
 
-One conversion run (convert bench, one 40 µs frame from the operating point, tt_1v80_27c, `signoff sim signoff/damsac.toml convert --corner tt_1v80_27c --samples 0 --at vin=0.01`) took 61.3 s of CPU time (ngspice's analysis 58.8 s), measured once with /usr/bin/time on this machine as a benchmark, not as a test. A whole `signoff run` took 9 minutes on 8 cores (63 CPU minutes) in the run made before this commit's CI.
+One conversion run (convert bench, one 40 µs frame from the operating point, tt_1v80_27c, `signoff sim signoff/damsac.toml convert --corner tt_1v80_27c --samples 0 --at vin=0.01`) took 61.3 s of CPU time (ngspice's analysis 58.8 s), measured once with /usr/bin/time on this machine as a benchmark, not as a test. The whole CI run (`.ci/run` on a clean clone, with an empty HOME) took 9 minutes on 8 cores, 60.5 CPU minutes, of which `signoff run` took 519 s of wall time.
 
 Open items stand in signoff/pending, which CI prints: the rows whose benches are not built yet (the model, the controller bench and reset test, the flow), the parts not built yet (the drawn core, its analog configuration, the four planted faults), a block budget that is missed, and runs outside CI that have not been made yet.
 
