@@ -23,4 +23,5 @@ Rbsumn  sumn    vcm     1e13
 Rbx1p   x1p     vcm     1e13
 Rbx1n   x1n     vcm     1e13
 
+.include ota_phi2.inc
 .include ota_loop.inc

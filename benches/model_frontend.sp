@@ -1,0 +1,143 @@
+Front-end transient that sets the ratios and offsets of the converter model
+* ----------------------------------------------------------------------------
+* model_frontend.sp   front-end transient for the converter model
+* ----------------------------------------------------------------------------
+.param vin_a=0.4 edge=5n
+.param t_s=2u t_in={t_s+3.75u} t_step={t_in+1.25u} t_step2={t_step+2.5u} t_b={t_step2+1.25u}
+.param t_end={t_b+t_s+3.75u}
+
+* supplies through 1 ohm
+Vavdd   avdd_src  0         {vdd}
+Ravdd   avdd_src  avdd      1
+Ravss   avss      0         1
+Vdvdd   dvdd_src  0         {dvdd}
+Rdvdd   dvdd_src  dvdd      1
+Rdvss   dvss      0         1
+
+* references through 100 ohm, 100 pF outside the IP
+Vrefp   vrefp_src 0         1.3
+Rrefp   vrefp_src vrefp     100
+XCrefp  vrefp     0         sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1 m=1
+Vrefn   vrefn_src 0         0.5
+Rrefn   vrefn_src vrefn     100
+XCrefn  vrefn     0         sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1 m=1
+Vvcm    vcm_src   0         0.9
+Rvcm    vcm_src   vcm       100
+XCvcm   vcm       0         sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1 m=1
+Ibias   avdd_src  ibias     1u
+Rbias   avdd_src  ibias     10meg
+
+* input through 1 kOhm a side, vin_a in frame A and zero in frame B
+Vinp    vinp_src  0  pwl(0 {0.9+vin_a/2} {t_b} {0.9+vin_a/2} {t_b+edge} 0.9)
+Rinp    vinp_src  vinp      1k
+Vinn    vinn_src  0  pwl(0 {0.9-vin_a/2} {t_b} {0.9-vin_a/2} {t_b+edge} 0.9)
+Rinn    vinn_src  vinn      1k
+
+* gain x1
+Vg2     gain2     0         0
+Vg1     gain1     0         0
+Vg0     gain0     0         0
+
+* ----------------------------------------------------------------------------
+* Controller phases
+* ----------------------------------------------------------------------------
+* Each frame is PhiS (preset in its first 0.5 us), then Phi_in. Frame A adds
+* two reference steps: Phi1 resets C2, then Phi2 shares C1 with C2 and
+* subtracts. Both steps take the same polarity so that the switches' charge
+* is the same in each, and the two shares separate it from the ratio. The
+* phase driver makes the gaps and the early bottom-plate edge.
+.param h={dvdd}
+Vc_pre  c_pre_src  0 pwl(0 {h} 0.5u {h} {0.5u+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+0.5u} {h} {t_b+0.5u+edge} 0)
+Vc_s    c_s_src    0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
+Vc_az   c_az_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
+Vc_ug   c_ug_src   0 pwl(0 0 0.5u 0 {0.5u+edge} {h} {t_s} {h} {t_s+edge} 0
++                        {t_b+0.5u} 0 {t_b+0.5u+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
+Vc_att  c_att_src  0 pwl(0 {h} {t_in} {h} {t_in+edge} 0 {t_b} 0 {t_b+edge} {h})
+Vc_conv c_conv_src 0 pwl(0 0 {t_s} 0 {t_s+edge} {h} {t_b} {h} {t_b+edge} 0 {t_b+t_s} 0 {t_b+t_s+edge} {h})
+Vc_p1   c_p1_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_in} 0 {t_in+edge} {h} {t_step} {h} {t_step+edge} 0
++                        {t_step+1.25u} 0 {t_step+1.25u+edge} {h} {t_step2} {h} {t_step2+edge} 0
++                        {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
+Vc_p2   c_p2_src   0 pwl(0 0 {t_step} 0 {t_step+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
++                        {t_step2} 0 {t_step2+edge} {h} {t_b} {h} {t_b+edge} 0)
+Vc_p2s  c_p2s_src  0 pwl(0 0 {t_step} 0 {t_step+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
++                        {t_step2} 0 {t_step2+edge} {h} {t_b} {h} {t_b+edge} 0)
+Vc_p2a  c_p2a      0 0
+Vc_strb c_strb     0 0
+Rc_pre  c_pre_src  c_pre    100
+Rc_s    c_s_src    c_s      100
+Rc_az   c_az_src   c_az     100
+Rc_ug   c_ug_src   c_ug     100
+Rc_att  c_att_src  c_att    100
+Rc_conv c_conv_src c_conv   100
+Rc_p1   c_p1_src   c_p1     100
+Rc_p2   c_p2_src   c_p2     100
+Rc_p2s  c_p2s_src  c_p2s    100
+
+* ----------------------------------------------------------------------------
+* Front end, as in the converter
+* ----------------------------------------------------------------------------
+Xbias     ibias nbias pbias avdd avss bias
+Xcore     ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n y2p y2n vcm nbias pbias avdd avss core
+Xsampler  vinp vinn vcm sumn sump sl slb conv convb att attb gain2 gain1 gain0 avdd avss sampler
+Xrefsw    vrefp vrefn vcm x1p x1n x2p x2n y2p y2n sump sumn sl slb p1 p1b p2 p2b p2a p2ab p2s p2sb
++         avdd avss refsw
+Xintsw    ginp ginn sump sumn zp zn outp outn vcm pre preb se seb ug ugb conv convb avdd avss intsw
+Xpreamp   outp outn vcm az azb conv convb pre_p pre_n nbias pbias avdd avss preamp
+Xlatch    pre_p pre_n strb comp avdd avss latch
+XCcomp    comp avss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+Xphase    c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb
++         pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb
++         dvdd dvss phasedrv
+
+.option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
+.csparam t_in={t_in}
+.csparam t_step={t_step}
+.csparam t_step2={t_step2}
+.csparam t_b={t_b}
+.csparam t_end={t_end}
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(x1p) v(x1n) v(x2p) v(x2n) v(vcm) v(pre_p) v(pre_n)
+tran 5n $&t_end 0 10n
+let vout = v(outp) - v(outn)
+let pre = v(pre_p) - v(pre_n)
+let x1p = v(x1p) - v(vcm)
+let x1n = v(x1n) - v(vcm)
+let x2p = v(x2p) - v(vcm)
+let x2n = v(x2n) - v(vcm)
+
+* Each value is read 10 ns before the edge that ends its phase.
+let t_a_end = t_in - 10n
+let t_held = t_step - 10n
+let t_shared = t_step + 1.25u - 10n
+let t_held2 = t_step2 - 10n
+let t_shared2 = t_b - 10n
+let t_b_end = t_end - 10n
+
+* input transfer, frames A and B
+meas tran out_a find vout at=$&t_a_end
+meas tran out_b find vout at=$&t_b_end
+meas tran pre_b find pre at=$&t_b_end
+
+* reference step of frame A
+meas tran x1p_held find x1p at=$&t_held
+meas tran x1n_held find x1n at=$&t_held
+meas tran x2p_reset find x2p at=$&t_held
+meas tran x2n_reset find x2n at=$&t_held
+meas tran x2p_shared find x2p at=$&t_shared
+meas tran x2n_shared find x2n at=$&t_shared
+meas tran out_before find vout at=$&t_held
+meas tran out_after find vout at=$&t_shared
+print out_a out_b pre_b x1p_held x1n_held x2p_reset x2n_reset x2p_shared x2n_shared out_before out_after
+
+* second reference step
+meas tran x1p_held2 find x1p at=$&t_held2
+meas tran x1n_held2 find x1n at=$&t_held2
+meas tran x2p_reset2 find x2p at=$&t_held2
+meas tran x2n_reset2 find x2n at=$&t_held2
+meas tran x2p_shared2 find x2p at=$&t_shared2
+meas tran x2n_shared2 find x2n at=$&t_shared2
+print x1p_held2 x1n_held2 x2p_reset2 x2n_reset2 x2p_shared2 x2n_shared2
+.endc
+.end

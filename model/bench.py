@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bench.py   block simulations, then the converter model
+# ----------------------------------------------------------------------------
+"""Command bench of the converter model.
+
+Run by signoff once for each corner and mismatch sample, from the project's
+root. It simulates the front end and the Phi2 loop through SIGNOFF_HEADER and
+SIGNOFF_NETLIST, builds the model's parameters from them, and prints the
+model's figures. With SIGNOFF_VIN set it also converts that input on
+transistors and prints the model's noiseless code less the transistor code.
+With SIGNOFF_RAMP_POINTS set it converts a slow ramp and writes the
+linearity record of the sample into its folder.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import damsac_model as model  # noqa: E402
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+SAMPLE_RATE = 25e3
+TONE_HZ = 1e3
+RECORD_POINTS = 4096
+TONE_DBFS = -1.0
+NOISE_SEED = 20261224
+VIN_A = 0.4
+
+MIM_FARAD_PER_UM2 = 2e-15
+
+FRONTEND_FIGURES = ["out_a", "out_b", "pre_b", "out_before", "out_after"] + [
+    f"{plate}{side}_{when}{step}" for step in ("", "2") for side in ("p", "n")
+    for plate, when in (("x1", "held"), ("x2", "reset"), ("x2", "shared"))]
+LOOP_FIGURES = ["ota_gain", "pre_gain", "ota_noise_v", "pre_noise_v"]
+FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def deck_text(title, body_path, header, netlist, params=None, replace=None):
+    """A run deck: the bench body behind the run's models and cells"""
+    lines = [title, f".include {header}", f".include {netlist}"]
+    body = body_path.read_text().splitlines()[1:]
+    for line in body:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and replace and match.group(1) in replace:
+            line = f".include {replace[match.group(1)]}"
+        elif match:
+            line = f".include {(body_path.parent / match.group(1)).resolve()}"
+        elif params and line.lower().startswith(".param"):
+            for name, value in params.items():
+                line = re.sub(rf"\b{name}\s*=\s*[^\s]+", f"{name}={value}", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise BenchError(f"ngspice exited with {status} on {path}; see {log}")
+    for marker in ("Error:", "error:", "simulation(s) aborted", "Timestep too small"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker.strip()}' in {log}")
+    return text
+
+
+def figures(text, names, source):
+    """Last value printed under each name; every name must be there and finite"""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in found:
+            raise BenchError(f"{source}: no value printed for {name}")
+        value = float(found[name])
+        if not math.isfinite(value):
+            raise BenchError(f"{source}: {name} is {found[name]}")
+        values[name] = value
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Capacitors, for kT/C
+# ----------------------------------------------------------------------------
+
+def subcircuits(netlist_text):
+    cells, name = {}, None
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            cells[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            cells[name].append(line)
+    return cells
+
+
+def mim_units(lines):
+    """(node, node, farad) of each MIM capacitor among the lines, drawn area only"""
+    units = []
+    for line in lines:
+        if "cap_mim_m3_1" not in line.lower():
+            continue
+        words = line.split()
+        sizes = dict(re.findall(r"\b([wl])\s*=\s*([0-9.eE+-]+)", line, re.IGNORECASE))
+        sizes = {key.lower(): float(value) for key, value in sizes.items()}
+        if "w" not in sizes or "l" not in sizes:
+            raise BenchError(f"MIM capacitor without W and L: {line}")
+        units.append((words[1].lower(), words[2].lower(), MIM_FARAD_PER_UM2 * sizes["w"] * sizes["l"]))
+    return units
+
+
+def capacitor(units, plates, cell):
+    for first, second, farad in units:
+        if {first, second} == set(plates):
+            return farad
+    raise BenchError(f"no MIM capacitor between {plates[0]} and {plates[1]} in {cell}")
+
+
+def capacitances(netlist_path, gain):
+    cells = subcircuits(Path(netlist_path).read_text())
+    for cell in ("core", "sampler", "preamp"):
+        if cell not in cells:
+            raise BenchError(f"cell {cell} is not in {netlist_path}")
+
+    # the core may be extracted flat or list its caparray
+    core_lines = cells["core"] + cells.get("caparray", [])
+    core = mim_units(core_lines)
+    sampler = mim_units(cells["sampler"])
+    preamp = mim_units(cells["preamp"])
+    if not sampler or not preamp:
+        raise BenchError("no MIM capacitors in the sampler or the preamplifier")
+
+    return {
+        "c1": capacitor(core, ("x1p", "vcm"), "core"),
+        "c2": capacitor(core, ("x2p", "y2p"), "core"),
+        "cint": capacitor(core, ("sump", "zp"), "core"),
+        "coff": capacitor(core, ("ginp", "sump"), "core"),
+        "cvar": gain * sampler[0][2],
+        "cstore": capacitor(preamp, ("gate_p", "net1"), "preamp"),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Parameters from the block simulations
+# ----------------------------------------------------------------------------
+
+def parameters(front, loop, caps, temperature):
+    params = model.Parameters(temperature=temperature, ota_gain=loop["ota_gain"], **caps)
+
+    # input transfer: frames at VIN_A and at zero
+    params.transfer_offset = front["out_b"]
+    transfer = (front["out_a"] - front["out_b"]) / VIN_A
+    params.cvar_cint = transfer / model.closed_loop(1.0, params)
+
+    # halving, one side at a time, from two steps: x2 = r x1 + (1 - r) x2_reset + e
+    for side in ("p", "n"):
+        held, reset, shared = (np.array([front[f"{plate}{side}_{when}{step}"] for step in ("", "2")])
+                               for plate, when in (("x1", "held"), ("x2", "reset"), ("x2", "shared")))
+        ratio = (np.diff(shared) - np.diff(reset)) / (np.diff(held) - np.diff(reset))
+        ratio = float(ratio[0])
+        setattr(params, f"share_{side}", ratio)
+        setattr(params, f"share_offset_{side}", float(shared[0] - ratio * held[0] - (1 - ratio) * reset[0]))
+
+    # the subtracting step of frame A moves the output by C2/Cint times the
+    # differential swing of the C2 plates
+    moved = (front["x2p_shared"] - front["x2p_reset"]) - (front["x2n_shared"] - front["x2n_reset"])
+    swing = front["out_before"] - front["out_after"]
+    params.c2_cint = swing / moved / model.closed_loop(1.0, params)
+
+    # comparator zero, referred to the integrator output
+    params.comp_offset = front["pre_b"] / loop["pre_gain"] - front["out_b"]
+
+    # noise at each decision: the OTA's and the preamplifier's, .noise estimates
+    params.decision_noise = loop["pre_noise_v"] / loop["pre_gain"]
+    return params
+
+
+def print_parameters(params, loop):
+    rows = [
+        ("cvar_cint", params.cvar_cint),
+        ("c2_cint", params.c2_cint),
+        ("share_p", params.share_p),
+        ("share_n", params.share_n),
+        ("halving_error_pct", 100 * (params.share_p + params.share_n - 1.0)),
+        ("share_offset_p_mv", 1e3 * params.share_offset_p),
+        ("share_offset_n_mv", 1e3 * params.share_offset_n),
+        ("ota_gain_db", 20 * math.log10(params.ota_gain)),
+        ("transfer_offset_mv", 1e3 * params.transfer_offset),
+        ("comp_offset_mv", 1e3 * params.comp_offset),
+        ("pre_gain", loop["pre_gain"]),
+        ("ota_noise_uv", 1e6 * loop["ota_noise_v"]),
+        ("decision_noise_uv", 1e6 * params.decision_noise),
+        ("ktc_total_uv", 1e6 * ktc_total(params)),
+    ]
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+
+
+def ktc_total(params):
+    """rms of the kT/C events at the last decision, from the model itself"""
+    record = np.zeros(20000)
+    noisy = model.transfer(model.sample(record, params, np.random.default_rng(NOISE_SEED)), params)
+    quiet = model.transfer(model.sample(record, params), params)
+    return float(np.std(noisy.vout - quiet.vout))
+
+
+# ----------------------------------------------------------------------------
+# Figures of the model
+# ----------------------------------------------------------------------------
+
+def sndr_record(params):
+    cycles = measure.coherent_cycles(RECORD_POINTS, SAMPLE_RATE, TONE_HZ)
+    amplitude = model.VREF * 10 ** (TONE_DBFS / 20) / params.gain
+    vin = measure.tone(RECORD_POINTS, cycles, amplitude)
+    codes = model.convert(vin, params, np.random.default_rng(NOISE_SEED))
+    return codes, cycles
+
+
+def transistor_code(vin, folder, header, netlist):
+    """One conversion of vin on transistors, as the convert bench runs it"""
+    damsac = (ROOT / "spice" / "damsac.spice").read_text()
+    ctrl = (ROOT / "spice" / "ctrl.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "ctrl.spice").write_text(ctrl)
+    (folder / "damsac.spice").write_text(damsac)
+    deck = deck_text("One damsac conversion for the model's agreement", BENCHES / "convert.sp",
+                     header, netlist, params={"vin": vin, "gain": 1, "bits": 10},
+                     replace={"../spice/damsac.spice": folder / "damsac.spice"})
+    text = run_ngspice(deck, folder, "convert")
+    return int(round(figures(text, ["code"], "convert")["code"]))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    front_text = run_ngspice(deck_text("Front end of the converter model", BENCHES / "model_frontend.sp",
+                                       header, netlist), folder, "frontend")
+    loop_text = run_ngspice(deck_text("Phi2 loop of the converter model", BENCHES / "model_loops.sp",
+                                      header, netlist), folder, "loops")
+    front = figures(front_text, FRONTEND_FIGURES, "frontend")
+    loop = figures(loop_text, LOOP_FIGURES, "loops")
+    caps = capacitances(netlist, gain=1)
+
+    params = parameters(front, loop, caps, temperature)
+    print_parameters(params, loop)
+    (folder / "parameters.json").write_text(json.dumps(params.__dict__, indent=2) + "\n")
+
+    vin = os.environ.get("SIGNOFF_VIN")
+    ramp = os.environ.get("SIGNOFF_RAMP_POINTS")
+    if vin is not None:
+        model_code = int(model.convert(np.array([float(vin)]), params)[0])
+        circuit_code = transistor_code(float(vin), folder, header, netlist)
+        print(f"model_code = {model_code}")
+        print(f"transistor_code = {circuit_code}")
+        print(f"code_delta_lsb = {model_code - circuit_code}")
+    elif ramp is not None:
+        points = int(float(ramp))
+        ramp_vin = np.linspace(-model.VREF, model.VREF, points, endpoint=False)
+        codes = model.convert(ramp_vin, params, np.random.default_rng(NOISE_SEED))
+        result = measure.code_density(codes)
+        np.savez_compressed(folder / "linearity.npz", dnl=result["dnl"], inl=result["inl"])
+        print(f"inl_max_lsb = {np.max(np.abs(result['inl'])):.4g}")
+        print(f"dnl_max_lsb = {np.max(np.abs(result['dnl'])):.4g}")
+        print(f"missing_codes = {result['missing_codes']}")
+        codes, cycles = sndr_record(params)
+        sndr = measure.sndr_db(codes, cycles)
+        print(f"sndr_db = {sndr:.4g}")
+        print(f"enob = {measure.enob(sndr):.4g}")
+    else:
+        codes, cycles = sndr_record(params)
+        np.save(folder / "record.npy", codes)
+        sndr = measure.sndr_db(codes, cycles)
+        print(f"sndr_db = {sndr:.4g}")
+        print(f"enob = {measure.enob(sndr):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.RecordError, KeyError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
