@@ -18,7 +18,7 @@ CORNER ?= tt_1v80_27c
 export TMPDIR := /tmp
 
 .PHONY: all build netlists svg typ convert test pytest signoff runtimes pending \
-        corners pex sndr linearity datasheet clean
+        corners pex ctrl sndr linearity datasheet clean
 
 all: build
 
@@ -77,6 +77,11 @@ signoff:
 # ngspice's own CPU time of each transient run of the sign-off just made
 runtimes:
 	$(PYTHON) tools/runtimes.py $(BUILD)/signoff/damsac convert gain8 startup
+
+# Controller bench and reset test, outside sign-off
+ctrl:
+	$(PYTHON) tools/ctrl_bench.py ctrl --dir $(BUILD)/ctrl/ctrl
+	$(PYTHON) tools/ctrl_bench.py reset --dir $(BUILD)/ctrl/reset
 
 pending:
 	@echo "signoff/pending:"
