@@ -18,7 +18,7 @@ CORNER ?= tt_1v80_27c
 export TMPDIR := /tmp
 
 .PHONY: all build netlists svg typ convert test pytest signoff runtimes pending \
-        corners pex sndr linearity datasheet clean
+        corners pex flow sndr linearity datasheet clean
 
 all: build
 
@@ -92,6 +92,14 @@ pex: build
 	signoff extract signoff/core.toml core
 	$(PYTHON) tools/pexcaps.py $(BUILD)/extracted/core.spice
 	$(PYTHON) tools/convert.py typ
+
+# ----------------------------------------------------------------------------
+# Controller, RTL to routed layout
+# ----------------------------------------------------------------------------
+
+flow:
+	rm -rf $(BUILD)/flow
+	$(PYTHON) tools/flow.py $(BUILD)/flow
 
 # ----------------------------------------------------------------------------
 # Not built yet
