@@ -150,7 +150,7 @@ The same run placed the cells listed below in a die of 77.4 by 77.4 um (5995 umÂ
    * - Total
      - 309
 
-The run took 120 s of wall time and 164 s of CPU time.
+Two runs of ``make flow`` took 111 and 120 s of wall time and 149 and 164 s of CPU time on two cores, and gave the same figures.
 
 5. Not checked
 ==============
