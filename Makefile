@@ -94,10 +94,18 @@ pex: build
 	$(PYTHON) tools/convert.py typ
 
 # ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# From the last sign-off in build/signoff/; it simulates nothing.
+
+datasheet:
+	$(PYTHON) tools/datasheet.py
+
+# ----------------------------------------------------------------------------
 # Not built yet
 # ----------------------------------------------------------------------------
 
-sndr linearity datasheet:
+sndr linearity:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 
