@@ -107,10 +107,18 @@ flow:
 	$(PYTHON) tools/flow.py $(BUILD)/flow
 
 # ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# From the last sign-off in build/signoff/; it simulates nothing.
+
+datasheet:
+	$(PYTHON) tools/datasheet.py
+
+# ----------------------------------------------------------------------------
 # Not built yet
 # ----------------------------------------------------------------------------
 
-sndr linearity datasheet:
+sndr linearity:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 
