@@ -3,7 +3,7 @@ Front-end transient that sets the ratios and offsets of the converter model
 * model_frontend.sp   front-end transient for the converter model
 * ----------------------------------------------------------------------------
 .param vin_a=0.4 edge=5n
-.param t_s=2u t_in={t_s+3.75u} t_step={t_in+1.25u} t_step2={t_step+2.5u} t_b={t_step2+1.25u}
+.param t_s=2u t_in={t_s+3.75u} t_step={t_in+1.25u} t_b={t_step+6.25u}
 .param t_end={t_b+t_s+3.75u}
 
 * supplies through 1 ohm
@@ -42,9 +42,9 @@ Vg0     gain0     0         0
 * Controller phases
 * ----------------------------------------------------------------------------
 * Each frame is PhiS (preset in its first 0.5 us), then Phi_in. Frame A adds
-* two reference steps: Phi1 resets C2, then Phi2 shares C1 with C2 and
-* subtracts. Both steps take the same polarity so that the switches' charge
-* is the same in each, and the two shares separate it from the ratio. The
+* three reference steps, each a Phi1 that resets C2 and a Phi2 that shares C1
+* with C2 and subtracts. All three take the same polarity, so the switches'
+* charge is the same in each and drops out of the steps' differences. The
 * phase driver makes the gaps and the early bottom-plate edge.
 .param h={dvdd}
 Vc_pre  c_pre_src  0 pwl(0 {h} 0.5u {h} {0.5u+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+0.5u} {h} {t_b+0.5u+edge} 0)
@@ -54,13 +54,17 @@ Vc_ug   c_ug_src   0 pwl(0 0 0.5u 0 {0.5u+edge} {h} {t_s} {h} {t_s+edge} 0
 +                        {t_b+0.5u} 0 {t_b+0.5u+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
 Vc_att  c_att_src  0 pwl(0 {h} {t_in} {h} {t_in+edge} 0 {t_b} 0 {t_b+edge} {h})
 Vc_conv c_conv_src 0 pwl(0 0 {t_s} 0 {t_s+edge} {h} {t_b} {h} {t_b+edge} 0 {t_b+t_s} 0 {t_b+t_s+edge} {h})
-Vc_p1   c_p1_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_in} 0 {t_in+edge} {h} {t_step} {h} {t_step+edge} 0
-+                        {t_step+1.25u} 0 {t_step+1.25u+edge} {h} {t_step2} {h} {t_step2+edge} 0
+Vc_p1   c_p1_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_in} 0 {t_in+edge} {h}
++                        {t_step} {h} {t_step+edge} 0 {t_step+1.25u} 0 {t_step+1.25u+edge} {h}
++                        {t_step+2.5u} {h} {t_step+2.5u+edge} 0 {t_step+3.75u} 0 {t_step+3.75u+edge} {h}
++                        {t_step+5u} {h} {t_step+5u+edge} 0
 +                        {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
 Vc_p2   c_p2_src   0 pwl(0 0 {t_step} 0 {t_step+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
-+                        {t_step2} 0 {t_step2+edge} {h} {t_b} {h} {t_b+edge} 0)
++                        {t_step+2.5u} 0 {t_step+2.5u+edge} {h} {t_step+3.75u} {h} {t_step+3.75u+edge} 0
++                        {t_step+5u} 0 {t_step+5u+edge} {h} {t_b} {h} {t_b+edge} 0)
 Vc_p2s  c_p2s_src  0 pwl(0 0 {t_step} 0 {t_step+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
-+                        {t_step2} 0 {t_step2+edge} {h} {t_b} {h} {t_b+edge} 0)
++                        {t_step+2.5u} 0 {t_step+2.5u+edge} {h} {t_step+3.75u} {h} {t_step+3.75u+edge} 0
++                        {t_step+5u} 0 {t_step+5u+edge} {h} {t_b} {h} {t_b+edge} 0)
 Vc_p2a  c_p2a      0 0
 Vc_strb c_strb     0 0
 Rc_pre  c_pre_src  c_pre    100
@@ -92,52 +96,38 @@ Xphase    c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb
 .option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 .csparam t_in={t_in}
 .csparam t_step={t_step}
-.csparam t_step2={t_step2}
 .csparam t_b={t_b}
 .csparam t_end={t_end}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(x1p) v(x1n) v(x2p) v(x2n) v(vcm) v(pre_p) v(pre_n)
+save v(outp) v(outn) v(pre_p) v(pre_n)
 tran 5n $&t_end 0 10n
 let vout = v(outp) - v(outn)
 let pre = v(pre_p) - v(pre_n)
-let x1p = v(x1p) - v(vcm)
-let x1n = v(x1n) - v(vcm)
-let x2p = v(x2p) - v(vcm)
-let x2n = v(x2n) - v(vcm)
 
 * Each value is read 10 ns before the edge that ends its phase.
 let t_a_end = t_in - 10n
-let t_held = t_step - 10n
-let t_shared = t_step + 1.25u - 10n
-let t_held2 = t_step2 - 10n
-let t_shared2 = t_b - 10n
 let t_b_end = t_end - 10n
 
 * input transfer, frames A and B
 meas tran out_a find vout at=$&t_a_end
 meas tran out_b find vout at=$&t_b_end
 meas tran pre_b find pre at=$&t_b_end
+print out_a out_b pre_b
 
-* reference step of frame A
-meas tran x1p_held find x1p at=$&t_held
-meas tran x1n_held find x1n at=$&t_held
-meas tran x2p_reset find x2p at=$&t_held
-meas tran x2n_reset find x2n at=$&t_held
-meas tran x2p_shared find x2p at=$&t_shared
-meas tran x2n_shared find x2n at=$&t_shared
-meas tran out_before find vout at=$&t_held
-meas tran out_after find vout at=$&t_shared
-print out_a out_b pre_b x1p_held x1n_held x2p_reset x2n_reset x2p_shared x2n_shared out_before out_after
-
-* second reference step
-meas tran x1p_held2 find x1p at=$&t_held2
-meas tran x1n_held2 find x1n at=$&t_held2
-meas tran x2p_reset2 find x2p at=$&t_held2
-meas tran x2n_reset2 find x2n at=$&t_held2
-meas tran x2p_shared2 find x2p at=$&t_shared2
-meas tran x2n_shared2 find x2n at=$&t_shared2
-print x1p_held2 x1n_held2 x2p_reset2 x2n_reset2 x2p_shared2 x2n_shared2
+* reference steps of frame A, from the output before and after each Phi2
+let t_before1 = t_step - 10n
+let t_after1 = t_step + 1.25u - 10n
+let t_after2 = t_step + 3.75u - 10n
+let t_after3 = t_step + 6.25u - 10n
+meas tran before1 find vout at=$&t_before1
+meas tran after1 find vout at=$&t_after1
+meas tran after2 find vout at=$&t_after2
+meas tran after3 find vout at=$&t_after3
+let step1_v = before1 - after1
+let step2_v = after1 - after2
+let step3_v = after2 - after3
+print step1_v step2_v step3_v
 .endc
 .end

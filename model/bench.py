@@ -40,9 +40,7 @@ VIN_A = 0.4
 
 MIM_FARAD_PER_UM2 = 2e-15
 
-FRONTEND_FIGURES = ["out_a", "out_b", "pre_b", "out_before", "out_after"] + [
-    f"{plate}{side}_{when}{step}" for step in ("", "2") for side in ("p", "n")
-    for plate, when in (("x1", "held"), ("x2", "reset"), ("x2", "shared"))]
+FRONTEND_FIGURES = ["out_a", "out_b", "pre_b", "step1_v", "step2_v", "step3_v"]
 LOOP_FIGURES = ["ota_gain", "pre_gain", "ota_noise_v", "pre_noise_v"]
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
@@ -184,20 +182,14 @@ def parameters(front, loop, caps, temperature):
     transfer = (front["out_a"] - front["out_b"]) / VIN_A
     params.cvar_cint = transfer / model.closed_loop(1.0, params)
 
-    # halving, one side at a time, from two steps: x2 = r x1 + (1 - r) x2_reset + e
-    for side in ("p", "n"):
-        held, reset, shared = (np.array([front[f"{plate}{side}_{when}{step}"] for step in ("", "2")])
-                               for plate, when in (("x1", "held"), ("x2", "reset"), ("x2", "shared")))
-        ratio = (np.diff(shared) - np.diff(reset)) / (np.diff(held) - np.diff(reset))
-        ratio = float(ratio[0])
-        setattr(params, f"share_{side}", ratio)
-        setattr(params, f"share_offset_{side}", float(shared[0] - ratio * held[0] - (1 - ratio) * reset[0]))
-
-    # the subtracting step of frame A moves the output by C2/Cint times the
-    # differential swing of the C2 plates
-    moved = (front["x2p_shared"] - front["x2p_reset"]) - (front["x2n_shared"] - front["x2n_reset"])
-    swing = front["out_before"] - front["out_after"]
-    params.c2_cint = swing / moved / model.closed_loop(1.0, params)
+    # Three subtracting steps of A r^k + E, where A = 0.8 C2/Cint and E is
+    # the switches' charge, give the halving ratio from their differences.
+    steps = [front[f"step{k}_v"] for k in (1, 2, 3)]
+    ratio = (steps[1] - steps[2]) / (steps[0] - steps[1])
+    params.share_p = params.share_n = ratio
+    amplitude = (steps[0] - steps[1]) / (ratio * (1.0 - ratio))
+    params.c2_cint = amplitude / model.VREF / model.closed_loop(1.0, params)
+    params.step_offset = steps[0] - amplitude * ratio
 
     # comparator zero, referred to the integrator output
     params.comp_offset = front["pre_b"] / loop["pre_gain"] - front["out_b"]
@@ -211,11 +203,9 @@ def print_parameters(params, loop):
     rows = [
         ("cvar_cint", params.cvar_cint),
         ("c2_cint", params.c2_cint),
-        ("share_p", params.share_p),
-        ("share_n", params.share_n),
+        ("share", params.share_p),
         ("halving_error_pct", 100 * (params.share_p + params.share_n - 1.0)),
-        ("share_offset_p_mv", 1e3 * params.share_offset_p),
-        ("share_offset_n_mv", 1e3 * params.share_offset_n),
+        ("step_offset_mv", 1e3 * params.step_offset),
         ("ota_gain_db", 20 * math.log10(params.ota_gain)),
         ("transfer_offset_mv", 1e3 * params.transfer_offset),
         ("comp_offset_mv", 1e3 * params.comp_offset),
@@ -292,9 +282,10 @@ def main():
         ramp_vin = np.linspace(-model.VREF, model.VREF, points, endpoint=False)
         codes = model.convert(ramp_vin, params, np.random.default_rng(NOISE_SEED))
         result = measure.code_density(codes)
-        np.savez_compressed(folder / "linearity.npz", dnl=result["dnl"], inl=result["inl"])
-        print(f"inl_max_lsb = {np.max(np.abs(result['inl'])):.4g}")
-        print(f"dnl_max_lsb = {np.max(np.abs(result['dnl'])):.4g}")
+        np.savez_compressed(folder / "linearity.npz", codes=result["codes"], dnl=result["dnl"], inl=result["inl"])
+        for name in ("inl", "dnl"):
+            print(f"{name}_min_lsb = {np.min(result[name]):.4g}")
+            print(f"{name}_max_lsb = {np.max(result[name]):.4g}")
         print(f"missing_codes = {result['missing_codes']}")
         codes, cycles = sndr_record(params)
         sndr = measure.sndr_db(codes, cycles)

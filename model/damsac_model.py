@@ -33,8 +33,7 @@ class Parameters:
     c2_cint: float = 1.0            # C2/Cint
     share_p: float = 0.5            # (C1 + Cx1)/(C1 + Cx1 + C2 + Cx2), p side
     share_n: float = 0.5            # the same, n side
-    share_offset_p: float = 0.0     # C2 plate error of each share, V (switch charge)
-    share_offset_n: float = 0.0
+    step_offset: float = 0.0        # switch charge of each step at the output, V
     ota_gain: float = np.inf        # OTA open-loop gain, V/V
 
     # residual offsets
@@ -146,9 +145,9 @@ def reset_c2(state, params, rng=None):
 # Phi2: C1/C2 share and step into Cint
 # ----------------------------------------------------------------------------
 
-def share(x1, x2, y2, ratio, offset, params, rng=None):
+def share(x1, x2, y2, ratio, params, rng=None):
     """C1/C2 share on one side with C2's bottom plate at y2; new x1 and x2"""
-    shared = ratio * x1 + (1.0 - ratio) * (x2 + y2) + offset
+    shared = ratio * x1 + (1.0 - ratio) * (x2 + y2)
 
     # the share switch opens with kT/C of C1 and C2 in series across it
     c_series = params.c1 * params.c2 / (params.c1 + params.c2)
@@ -162,13 +161,15 @@ def step(state, decision, params, rng=None):
     y2_n = np.where(decision, state.sum_p, state.sum_n)
 
     reset_p, reset_n = state.x2_p, state.x2_n
-    state.x1_p, state.x2_p = share(state.x1_p, reset_p, y2_p, params.share_p, params.share_offset_p, params, rng)
-    state.x1_n, state.x2_n = share(state.x1_n, reset_n, y2_n, params.share_n, params.share_offset_n, params, rng)
+    state.x1_p, state.x2_p = share(state.x1_p, reset_p, y2_p, params.share_p, params, rng)
+    state.x1_n, state.x2_n = share(state.x1_n, reset_n, y2_n, params.share_n, params, rng)
 
-    # charge through C2 into the summing nodes, subtracted after a 1
+    # charge through C2 into the summing nodes, subtracted after a 1; the
+    # switches' own charge moves the output the same way in either polarity
     moved = (state.x2_p - y2_p - reset_p) - (state.x2_n - y2_n - reset_n)
     polarity = np.where(decision, -1.0, 1.0)
-    state.vout = state.vout + closed_loop(params.c2_cint, params) * params.c2_cint * polarity * moved
+    loop = closed_loop(params.c2_cint, params)
+    state.vout = state.vout + loop * params.c2_cint * polarity * moved - params.step_offset
     return state
 
 
