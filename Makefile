@@ -115,12 +115,17 @@ datasheet:
 	$(PYTHON) tools/datasheet.py
 
 # ----------------------------------------------------------------------------
-# Not built yet
+# Model
 # ----------------------------------------------------------------------------
+# Block simulations at the corner, then the model's SNDR and its spectrum
+sndr: build
+	signoff sim runs/sndr.toml model --corner $(CORNER) --out $(BUILD)/signoff/sndr
+	$(PYTHON) tools/spectrum.py $(BUILD)/signoff/sndr/spec/model/$(CORNER) --corner $(CORNER)
 
-sndr linearity:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# Thirty mismatch seeds at tt_1v80_27c, each a ramp and an SNDR record
+linearity: build
+	signoff sim runs/linearity.toml model --corner tt_1v80_27c --samples 30 --out $(BUILD)/signoff/linearity
+	$(PYTHON) tools/linearity.py $(BUILD)/signoff/linearity/spec/model --corner tt_1v80_27c
 
 clean:
 	rm -rf $(BUILD)

@@ -33,7 +33,7 @@ class Parameters:
     c2_cint: float = 1.0            # C2/Cint
     share_p: float = 0.5            # (C1 + Cx1)/(C1 + Cx1 + C2 + Cx2), p side
     share_n: float = 0.5            # the same, n side
-    step_offset: float = 0.0        # switch charge of each step at the output, V
+    step_offset: float = 0.0        # switch charge of each step at the output, V, with its sign
     ota_gain: float = np.inf        # OTA open-loop gain, V/V
 
     # residual offsets
@@ -164,12 +164,13 @@ def step(state, decision, params, rng=None):
     state.x1_p, state.x2_p = share(state.x1_p, reset_p, y2_p, params.share_p, params, rng)
     state.x1_n, state.x2_n = share(state.x1_n, reset_n, y2_n, params.share_n, params, rng)
 
-    # charge through C2 into the summing nodes, subtracted after a 1; the
-    # switches' own charge moves the output the same way in either polarity
+    # Charge through C2 into the summing nodes, subtracted after a 1. The
+    # switches' charge on the C2 plates crosses with them, so it takes the
+    # step's polarity too.
     moved = (state.x2_p - y2_p - reset_p) - (state.x2_n - y2_n - reset_n)
     polarity = np.where(decision, -1.0, 1.0)
     loop = closed_loop(params.c2_cint, params)
-    state.vout = state.vout + loop * params.c2_cint * polarity * moved - params.step_offset
+    state.vout = state.vout + polarity * (loop * params.c2_cint * moved + params.step_offset)
     return state
 
 

@@ -19,12 +19,12 @@ class RecordError(ValueError):
 
 def coherent_cycles(points, sample_rate, frequency):
     """Odd cycle count nearest frequency, prime to the record length"""
-    cycles = max(1, round(frequency * points / sample_rate))
-    if cycles % 2 == 0:
-        cycles += 1
-    while math.gcd(cycles, points) != 1:
-        cycles += 2
-    return cycles
+    target = frequency * points / sample_rate
+    candidates = range(1, points // 2, 2)
+    usable = [cycles for cycles in candidates if math.gcd(cycles, points) == 1]
+    if not usable:
+        raise RecordError(f"no odd cycle count fits a record of {points}")
+    return min(usable, key=lambda cycles: abs(cycles - target))
 
 
 def tone(points, cycles, amplitude):

@@ -204,7 +204,8 @@ def read_power(path):
 
 
 def read_linearity(path):
-    reader = csv.reader(read_text(path).splitlines())
+    lines = [line for line in read_text(path).splitlines() if not line.startswith("#")]
+    reader = csv.reader(lines)
     if next(reader, None) != LINEARITY_HEADER:
         raise DatasheetError(f"{path} does not start with {','.join(LINEARITY_HEADER)}")
     seeds = []
