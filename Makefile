@@ -65,7 +65,7 @@ convert: build
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: build pytest signoff runtimes pending
+test: build pytest signoff runtimes datasheet pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

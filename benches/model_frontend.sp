@@ -3,7 +3,7 @@ Front-end transient that sets the ratios and offsets of the converter model
 * model_frontend.sp   front-end transient for the converter model
 * ----------------------------------------------------------------------------
 .param vin_a=0.4 edge=5n
-.param t_s=2u t_in={t_s+3.75u} t_step={t_in+1.25u} t_b={t_step+6.25u}
+.param t_s=2u t_in={t_s+3.75u} t_step={t_in+1.25u} t_b={t_step+8.75u}
 .param t_end={t_b+t_s+3.75u}
 
 * supplies through 1 ohm
@@ -43,8 +43,9 @@ Vg0     gain0     0         0
 * ----------------------------------------------------------------------------
 * Each frame is PhiS (preset in its first 0.5 us), then Phi_in. Frame A adds
 * three reference steps, each a Phi1 that resets C2 and a Phi2 that shares C1
-* with C2 and subtracts. All three take the same polarity, so the switches'
-* charge is the same in each and drops out of the steps' differences. The
+* with C2 and subtracts, then one step that adds. The three subtracting steps
+* take the same switches, so the switches' charge drops out of their
+* differences; the adding step gives that charge for the other polarity. The
 * phase driver makes the gaps and the early bottom-plate edge.
 .param h={dvdd}
 Vc_pre  c_pre_src  0 pwl(0 {h} 0.5u {h} {0.5u+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+0.5u} {h} {t_b+0.5u+edge} 0)
@@ -57,15 +58,18 @@ Vc_conv c_conv_src 0 pwl(0 0 {t_s} 0 {t_s+edge} {h} {t_b} {h} {t_b+edge} 0 {t_b+
 Vc_p1   c_p1_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_in} 0 {t_in+edge} {h}
 +                        {t_step} {h} {t_step+edge} 0 {t_step+1.25u} 0 {t_step+1.25u+edge} {h}
 +                        {t_step+2.5u} {h} {t_step+2.5u+edge} 0 {t_step+3.75u} 0 {t_step+3.75u+edge} {h}
-+                        {t_step+5u} {h} {t_step+5u+edge} 0
++                        {t_step+5u} {h} {t_step+5u+edge} 0 {t_step+6.25u} 0 {t_step+6.25u+edge} {h}
++                        {t_step+7.5u} {h} {t_step+7.5u+edge} 0
 +                        {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
 Vc_p2   c_p2_src   0 pwl(0 0 {t_step} 0 {t_step+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
 +                        {t_step+2.5u} 0 {t_step+2.5u+edge} {h} {t_step+3.75u} {h} {t_step+3.75u+edge} 0
-+                        {t_step+5u} 0 {t_step+5u+edge} {h} {t_b} {h} {t_b+edge} 0)
++                        {t_step+5u} 0 {t_step+5u+edge} {h} {t_step+6.25u} {h} {t_step+6.25u+edge} 0
++                        {t_step+7.5u} 0 {t_step+7.5u+edge} {h} {t_b} {h} {t_b+edge} 0)
 Vc_p2s  c_p2s_src  0 pwl(0 0 {t_step} 0 {t_step+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
 +                        {t_step+2.5u} 0 {t_step+2.5u+edge} {h} {t_step+3.75u} {h} {t_step+3.75u+edge} 0
-+                        {t_step+5u} 0 {t_step+5u+edge} {h} {t_b} {h} {t_b+edge} 0)
-Vc_p2a  c_p2a      0 0
++                        {t_step+5u} 0 {t_step+5u+edge} {h} {t_step+6.25u} {h} {t_step+6.25u+edge} 0)
+Vc_p2a  c_p2a_src  0 pwl(0 0 {t_step+7.5u} 0 {t_step+7.5u+edge} {h} {t_b} {h} {t_b+edge} 0)
+Rc_p2a  c_p2a_src  c_p2a    100
 Vc_strb c_strb     0 0
 Rc_pre  c_pre_src  c_pre    100
 Rc_s    c_s_src    c_s      100
@@ -121,13 +125,16 @@ let t_before1 = t_step - 10n
 let t_after1 = t_step + 1.25u - 10n
 let t_after2 = t_step + 3.75u - 10n
 let t_after3 = t_step + 6.25u - 10n
+let t_after4 = t_step + 8.75u - 10n
 meas tran before1 find vout at=$&t_before1
 meas tran after1 find vout at=$&t_after1
 meas tran after2 find vout at=$&t_after2
 meas tran after3 find vout at=$&t_after3
+meas tran after4 find vout at=$&t_after4
 let step1_v = before1 - after1
 let step2_v = after1 - after2
 let step3_v = after2 - after3
-print step1_v step2_v step3_v
+let add4_v = after4 - after3
+print step1_v step2_v step3_v add4_v
 .endc
 .end

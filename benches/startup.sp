@@ -54,7 +54,9 @@ Vn0     bits0 0 pwl(0 0 {ramp} {n0*dvdd})
 * clock runs from the start, reset held for 30 us
 Vclk    clk_src 0 pulse(0 {dvdd} {clk_delay} 5n 5n 1.245u 2.5u)
 Rclk    clk_src clk 100
-Vrst    rst_src 0 pwl(0 0 {rst_release} 0 {rst_release+5n} {dvdd})
+* Released 0.3 us after a falling clock edge, so that the release is not
+* raced against the falling-edge flip-flops.
+Vrst    rst_src 0 pwl(0 0 {rst_release+0.3u} 0 {rst_release+0.3u+5n} {dvdd})
 Rrst    rst_src rst_n 100
 
 Xdut    avdd avss dvdd dvss vinp vinn vrefp vrefn vcm ibias clk rst_n

@@ -40,7 +40,7 @@ VIN_A = 0.4
 
 MIM_FARAD_PER_UM2 = 2e-15
 
-FRONTEND_FIGURES = ["out_a", "out_b", "pre_b", "step1_v", "step2_v", "step3_v"]
+FRONTEND_FIGURES = ["out_a", "out_b", "pre_b", "step1_v", "step2_v", "step3_v", "add4_v"]
 LOOP_FIGURES = ["ota_gain", "pre_gain", "ota_noise_v", "pre_noise_v"]
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
@@ -184,12 +184,14 @@ def parameters(front, loop, caps, temperature):
 
     # Three subtracting steps of A r^k + E, where A = 0.8 C2/Cint and E is
     # the switches' charge, give the halving ratio from their differences.
+    # The fourth step adds, with the other switches' charge.
     steps = [front[f"step{k}_v"] for k in (1, 2, 3)]
     ratio = (steps[1] - steps[2]) / (steps[0] - steps[1])
     params.share_p = params.share_n = ratio
     amplitude = (steps[0] - steps[1]) / (ratio * (1.0 - ratio))
     params.c2_cint = amplitude / model.VREF / model.closed_loop(1.0, params)
-    params.step_offset = steps[0] - amplitude * ratio
+    params.subtract_offset = steps[0] - amplitude * ratio
+    params.add_offset = front["add4_v"] - amplitude * ratio ** 4
 
     # comparator zero, referred to the integrator output
     params.comp_offset = front["pre_b"] / loop["pre_gain"] - front["out_b"]
@@ -205,7 +207,8 @@ def print_parameters(params, loop):
         ("c2_cint", params.c2_cint),
         ("share", params.share_p),
         ("halving_error_pct", 100 * (params.share_p + params.share_n - 1.0)),
-        ("step_offset_mv", 1e3 * params.step_offset),
+        ("subtract_offset_mv", 1e3 * params.subtract_offset),
+        ("add_offset_mv", 1e3 * params.add_offset),
         ("ota_gain_db", 20 * math.log10(params.ota_gain)),
         ("transfer_offset_mv", 1e3 * params.transfer_offset),
         ("comp_offset_mv", 1e3 * params.comp_offset),

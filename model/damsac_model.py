@@ -33,7 +33,8 @@ class Parameters:
     c2_cint: float = 1.0            # C2/Cint
     share_p: float = 0.5            # (C1 + Cx1)/(C1 + Cx1 + C2 + Cx2), p side
     share_n: float = 0.5            # the same, n side
-    step_offset: float = 0.0        # switch charge of each step at the output, V, with its sign
+    subtract_offset: float = 0.0    # switch charge of a subtracting step at the output, V
+    add_offset: float = 0.0         # the same, adding step
     ota_gain: float = np.inf        # OTA open-loop gain, V/V
 
     # residual offsets
@@ -164,13 +165,13 @@ def step(state, decision, params, rng=None):
     state.x1_p, state.x2_p = share(state.x1_p, reset_p, y2_p, params.share_p, params, rng)
     state.x1_n, state.x2_n = share(state.x1_n, reset_n, y2_n, params.share_n, params, rng)
 
-    # Charge through C2 into the summing nodes, subtracted after a 1. The
-    # switches' charge on the C2 plates crosses with them, so it takes the
-    # step's polarity too.
+    # charge through C2 into the summing nodes, subtracted after a 1, and the
+    # charge of the switches that each polarity closes
     moved = (state.x2_p - y2_p - reset_p) - (state.x2_n - y2_n - reset_n)
     polarity = np.where(decision, -1.0, 1.0)
+    switches = np.where(decision, -params.subtract_offset, params.add_offset)
     loop = closed_loop(params.c2_cint, params)
-    state.vout = state.vout + polarity * (loop * params.c2_cint * moved + params.step_offset)
+    state.vout = state.vout + polarity * loop * params.c2_cint * moved + switches
     return state
 
 

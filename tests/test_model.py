@@ -202,7 +202,8 @@ def test_parameters_from_block_figures():
     # steps 0.8 r^k + E with r = 0.5 and E = -0.08 mV: 0.39992, 0.19992, 0.09992
     assert params.share_p == pytest.approx(0.5)
     assert params.share_n == params.share_p
-    assert params.step_offset == pytest.approx(-0.00008, abs=1e-9)
+    assert params.subtract_offset == pytest.approx(-0.00008, abs=1e-9)
+    assert params.add_offset == pytest.approx(0.0501 - 0.05, abs=1e-9)
     assert params.transfer_offset == pytest.approx(-3.4e-5)
     assert params.comp_offset == pytest.approx(-1e-3 / 50 + 3.4e-5)
     assert params.decision_noise == pytest.approx(0.015 / 50)

@@ -154,8 +154,15 @@ def plot(records, highlight, path, corner):
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    # a palette image keeps thirty overlaid curves small
+    figure.savefig(path, pil_kwargs={"optimize": True})
     plt.close(figure)
+    try:
+        from PIL import Image
+        with Image.open(path) as image:
+            image.convert("RGB").quantize(colors=64).save(path, optimize=True)
+    except ImportError:
+        pass
 
 
 def main(argv=None):

@@ -2,7 +2,7 @@
 
 damsac is a 10-bit fully differential switched-capacitor successive-approximation ADC for one electrode channel of a biopotential sensor chip on SKY130 (sky130A, 1.8 V). It converts at 25 kS/s from a 400 kHz clock, 16 cycles a conversion, on a full scale of ±0.8 V differential at 0.9 V common mode (1 LSB = 1.5625 mV at gain ×1), with an input gain of ×1 to ×8 and 6 to 10 bits. There is no capacitor DAC: one integrator holds the residue, and a C1/C2 charge-sharing divider halves the reference at every step, so the supply current is smooth and the converter is nearly blind to top-plate parasitics.
 
-The OTA, its CMFB, the C1, C2, Cint and Coff capacitors and the bias cell are drawn in layout (layout/core.tcl) and signed off extracted; the other blocks are hand-drawn xschem schematics. The Python model, the controller's own benches and its OpenROAD flow are not built yet.
+The OTA, its CMFB, the C1, C2, Cint and Coff capacitors and the bias cell are drawn in layout (layout/core.tcl) and signed off extracted; the other blocks are hand-drawn xschem schematics. A Python model, fed by block simulations of the extracted core at each corner, gives the SNDR and linearity figures; the controller has a self-checking Verilator testbench, an Icarus reset test and a routed OpenROAD layout on sky130_fd_sc_hd.
 
 ```
               gain[2:0]                     vrefp vrefn vcm
@@ -49,8 +49,14 @@ The figures below come from `signoff run` on signoff/damsac.toml and signoff/cor
 | gain2_codes_typ, gain4_codes_typ, gain8_codes_typ (own) | ±3 LSB | -0.18, -1.02, -1.24 LSB | tt_1v80_27c | extracted core | CI run |
 | gain2_codes_slow, gain4_codes_slow, gain8_codes_slow (own) | ±6 LSB | -0.66, -0.90, -1.24 LSB | ss_1v62_70c | extracted core | CI run |
 | core DRC, LVS | 0 errors, match | 0 errors (KLayout deck and Magic's full rules), match for core and bias | | layout | CI run (core.toml) |
-| sndr_model, sndr_stretch, model_agreement | 56 dB, 59 dB, ±2 LSB | not built yet | | model | pending |
-| ctrl_bench, ctrl_reset, flow_* | 0 failures, 0 unknowns, 0 violations, slack ≥ 0 | not built yet | | | pending |
+| sndr_model | ≥ 56 dB | missed: MODEL_SNDR | all five corners, 5 mismatch samples each | model, from block simulations of the extracted core | CI run; pending (doc/model.rst) |
+| sndr_stretch | ≥ 59 dB (stretch) | missed, the same figures | | model | CI run |
+| model_agreement | ±2 LSB, five inputs | AGREEMENT | all five corners | model against the extracted core on transistors | CI run |
+| ctrl_bench | 0 failures | CTRL_FAILURES (3,004,573 checks, 5,521 conversions, 6 mid-frame resets) | | RTL in Verilator | CI run |
+| ctrl_reset | 0 unknown outputs | CTRL_UNKNOWN | | RTL in Icarus | CI run |
+| flow_violations | 0 | FLOW_VIOLATIONS (routing DRC, antenna, unrouted nets) | | routed layout | CI run |
+| flow_setup_slow, flow_hold_slow | slack ≥ 0 ns | FLOW_SLOW | ss_100C_1v60 Liberty, 5% derate | routed layout, extracted | CI run |
+| flow_setup_fast, flow_hold_fast | slack ≥ 0 ns | FLOW_FAST | ff_n40C_1v95 Liberty, 5% derate | routed layout, extracted | CI run |
 
 Other figures of the same runs: OTA open-loop gain 79.7 to 80.5 dB and GBW 2.40 MHz (ss_1v62_70c) to 4.72 MHz (ff_1v98_0c), core supply 9.3 to 10.2 µA (ota_loop bench, extracted core); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.858 V and 1.990 V (avdd 1.98 V at ff), and the reference share leaves at most 7.6 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 33.4 and 31.7 fF on sump and sumn, and 29.2 and 28.9 fF on outp and outn (`make pex`). The specification's example, `make convert VIN=-0.035 GAIN=8 BITS=10 CORNER=ss_1v62_70c`, gives code 332 against 332.3 on the extracted core (a run of that command at this design).
 
@@ -60,7 +66,7 @@ The conversion rows judge the first frame after reset. The convert and gain8 ben
 
 CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 21.4 minutes on 8 cores and 145 CPU minutes, of which signoff/damsac.toml took most; its planted faults took 348 s. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 97.1 to 167.2 s (median 113.6 s, 31 nominal runs) and 83.4 to 123.6 s for the 10 mismatch samples (median 97.4 s), gain8 168 to 214 s, startup 202 to 236 s. An earlier CI run of the same design took 17.9 minutes, with convert at a median of 92.9 s, and the run of the final commit, which changed only tools/corners.py and this file, 19.0 minutes. A mismatch sample is no slower in itself: one nominal run and two samples side by side at tt_1v80_27c took 68.5, 68.4 and 67.7 s. Each run's time grows with the number of runs that share the machine, which explains the earlier 162 s for mismatch samples: they ran among a full load of other conversions.
 
-Open items stand in signoff/pending, which CI prints: the model, controller and flow rows whose benches are not built yet, and their two planted faults. No row that has a bench is missed, and every planted fault is caught.
+Open items stand in signoff/pending, which CI prints. sndr_model is missed: the model meets 56 dB at every corner without mismatch (57.2 to 57.95 dB), but with mismatch some samples fall to 53.96 dB, because each step then falls short by up to 0.46 mV, for a cause not yet found (doc/model.rst, attempt 1 of 3). The model's planted fault, a C2 unit drawn small, is built and moves the model's SNDR from 57.66 to 53.26 dB in a patched copy, but it cannot be judged while its row fails on the clean design, so it is listed there instead of being a [[fault]] entry. The bias cell draws 2.23 µA besides ibias against the plan's 2 µA budget (no row is missed). Every other row is met, and every planted fault that signoff runs is caught.
 
 ## Layout
 
@@ -128,11 +134,16 @@ On a fresh machine with the tools of this image (ngspice, xschem, Verilator, Mag
     make typ        # converts the five inputs of codes_typ at tt_1v80_27c and prints each code with its error
     make corners    # the codes_corners inputs at every corner, the fixed-seed mismatch run and the phase-driver gaps, as one table
     make convert VIN=-0.035 GAIN=8 BITS=10 CORNER=ss_1v62_70c   # one conversion: code, its N-bit error and the residue before each decision
+    make sndr CORNER=ff_1v98_0c   # block simulations at the corner, then the model's parameters and SNDR
+    make linearity  # the long model sweep at thirty mismatch seeds, recorded in doc/linearity.rst
+    make datasheet  # doc/datasheet.md from the last signoff run and make linearity
+    make ctrl       # the controller's Verilator testbench and Icarus reset test
+    make flow       # the controller through ORFS on sky130_fd_sc_hd, with its violations and slacks
     make pex        # lays out the core, signs off signoff/core.toml (DRC, LVS, extraction, ota_pm), prints the key nets' wiring capacitance and Cx1 - Cx2, then make typ on the extracted core
 
 and also `make netlists cosim layout svg layout-png`, the views one by one.
 
-A VIN outside full scale at that gain (±0.8 V / GAIN), a GAIN outside 1 to 8, BITS outside 6 to 10 or an unknown CORNER stops with a clear error before anything runs. With BITS below 10 the code stays MSB-aligned, and make convert and the convert bench give the error in LSBs of the N-bit conversion. `make corners` prints each run's line as it finishes; its run recorded in "damsac runs outside CI" took 20 minutes on 8 cores. `make sndr`, `make linearity` and `make datasheet` are not built yet; they say so and exit non-zero.
+A VIN outside full scale at that gain (±0.8 V / GAIN), a GAIN outside 1 to 8, BITS outside 6 to 10 or an unknown CORNER stops with a clear error before anything runs. With BITS below 10 the code stays MSB-aligned, and make convert and the convert bench give the error in LSBs of the N-bit conversion. `make corners` prints each run's line as it finishes; its run recorded in "damsac runs outside CI" took 20 minutes on 8 cores. `make sndr` runs the model bench of runs/sndr.toml at one corner without mismatch (about 40 CPU seconds) and draws doc/spectrum.png; `make linearity` runs it at thirty seeds of runs/linearity.toml with a 65,536-point ramp (18 CPU minutes, 2.5 minutes on 8 cores) and writes doc/linearity.rst, doc/linearity.csv and doc/linearity.png; `make datasheet` builds doc/datasheet.md from the last `signoff run`.
 
 ## Sign-off
 
@@ -159,15 +170,24 @@ While designing, one bench at one corner runs with
 | phasedrv_check | benches/phasedrv_check.sp | non-overlap gaps, edges, delays and idle current of the phase driver | none (make corners) |
 | comparator | benches/comparator.sp | preamplifier and latch alone: pre_peak_v, pre_low_v, decision_ns, decision_errors | none (runs outside CI) |
 | halving | benches/halving.sp | halving error of C1 and C2 with their switches, on the core | none (runs/mismatch.toml, outside CI) |
+| model | model/bench.py with benches/model_frontend.sp and benches/model_loops.sp | the model's parameters, sndr_db and enob; at a vin also the transistor code and code_delta_lsb | sndr_model, sndr_stretch, model_agreement |
+| ctrl | tools/ctrl_bench.py with tb/damsac_ctrl_tb.sv | failures of the self-checking Verilator testbench | ctrl_bench |
+| ctrl_reset | tools/ctrl_bench.py with tb/damsac_ctrl_reset_tb.sv | unknown_outputs in Icarus | ctrl_reset |
+| flow | tools/flow.py with flow/ | violations and the four slacks of the routed controller | flow_* |
+| power_blocks | benches/power_blocks.sp | each block's supply current | none (doc/power_blocks.csv, for the datasheet) |
 
 Every deck drives the pins through the source impedances and edges of the pin table (benches/pins.inc), sets num_threads=1 and reltol explicitly, and loads each block with its next stage. Conversion benches start from the operating point and run one frame.
 
 ## Tests
 
-`make test` runs tests/ with pytest: the request checks, N-bit error and output parsing of tools/convert.py (known answers at 6 and 10 bits, a factor of 2, a swapped sign, the bench's own error expression, missing and garbled runs, which must fail), tools/runtimes.py (known times in either order, mismatch runs kept apart, a log without a time, an empty folder) and tools/pexcaps.py (a cut-down extracted netlist in tests/cases/, signs kept, units, a garbled value, a missing net or file). The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/startup_no_bias.patch (the core's nbias tied to avss, aimed at startup), tests/faults/startup_bias_swap.patch (nbias and pbias swapped at the core), and tests/faults/layout_open_via.patch (a via2 left out under the OTA's tail, aimed at LVS of the core). The CI run caught all three.
+`make test` runs tests/ with pytest: the request checks, N-bit error and output parsing of tools/convert.py (known answers at 6 and 10 bits, a factor of 2, a swapped sign, the bench's own error expression, missing and garbled runs, which must fail), tools/runtimes.py (known times in either order, mismatch runs kept apart, a log without a time, an empty folder) and tools/pexcaps.py (a cut-down extracted netlist in tests/cases/, signs kept, units, a garbled value, a missing net or file). The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/startup_no_bias.patch (the core's nbias tied to avss, aimed at startup), tests/faults/startup_bias_swap.patch (nbias and pbias swapped at the core), and tests/faults/layout_open_via.patch (a via2 left out under the OTA's tail, aimed at LVS of the core). tools/ctrl_bench.py, tools/flow.py and tools/datasheet.py have their own tests (garbled, missing and repeated figures, known reports). tests/test_model.py holds the model's known answers: an ideal 10-bit quantiser of a -1 dBFS sine gives 60.96 dB, half the amplitude 6 dB less, a swapped sign the same SNDR, an incoherent tone and a garbled record fail; at zero error the model gives the hand-computed codes of the codes_typ inputs, and a known halving error gives its closed-form DNL at the MSB; missing or garbled simulation output fails. tests/faults/ctrl_decision_bit.patch (each decision stored one bit low) is aimed at ctrl_bench. The CI run caught all four [[fault]] entries. tests/faults/model_c2_small.patch is the model's fault, listed in signoff/pending (see Results).
 
 ## Documents
 
 - "damsac design review findings" (doc/): each finding of the design's reviews, with its failing case, severity, fix and the run that covers it.
 - "damsac design failures" (doc/): each design failure met while building, with its cause and fix.
+- "damsac converter model" (doc/model.rst): the model's equations, where each parameter comes from, and its figures.
+- "Model linearity" (doc/linearity.rst): INL, DNL, missing codes, SNDR and ENOB of each of thirty seeds.
+- doc/controller.rst and doc/flow.rst: the controller, its testbenches, and its OpenROAD flow and results.
+- doc/datasheet.md: the datasheet, generated by `make datasheet`.
 - "damsac runs outside CI" (doc/): the corner crossings, the unbalanced input pair, the reference settling at the crossings, the long mismatch runs and the conversions at other gains and resolutions.
