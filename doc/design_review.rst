@@ -40,7 +40,7 @@ Each case below was worked through the plan before design started and broke it. 
      - Noise at 70 C left out the Cint reset, the Coff sample, the C1 sample, the C1/C2 shares and the comparator's storage capacitors, so the stretch SNDR of 59 dB was out of reach.
      - high
      - Every sampling event goes into the model with its weight, the storage capacitors are 0.5 pF or more, and the halving error is held to 0.05%.
-     - Not built yet: the model and its rows sndr_model and sndr_stretch are pending. The storage capacitors are 0.5 pF or more in the preamplifier schematic.
+     - The model (model/damsac_model.py) draws every sampling event with its weight (doc/model.rst, Section 2), and tests/test_model.py checks it against an ideal quantiser and the closed-form DNL of a known halving error. sndr_model and sndr_stretch run in CI at every corner and five samples: the nominal corners give 57.2 to 57.95 dB, and with mismatch the row is missed (53.96 dB at worst, signoff/pending). The halving error is -0.006 to -0.039% at the nominal corners (model bench), inside 0.05%. The storage capacitors are 0.52 pF in the preamplifier schematic.
    * - 6
      - After a supply ramp at ss_1v62_0c the OTA in unity gain starts with inputs and outputs at 0 V, its input pair and output devices are off, and the kick through Coff cannot lift it, so no conversion works.
      - high
@@ -85,7 +85,7 @@ The first landing (every leaf as a first cut, the controller in co-simulation, s
      - Cvar stayed on the summing node through every Phi2, so the feedback factor fell from 0.40 at x1 to about 0.1 at x8 and 9% (tt) to 20% (ss_1v62_70c) of each reference step was still outstanding at the strobe. A residue inside that band was misjudged for good. At x8, vin = +47.8 mV gave +11.8 LSB at tt_1v80_27c and at ss_1v62_70c, and at x4, vin = +98.25 mV gave +4.98 LSB at tt_1v80_27c.
      - high
      - The sampler's units reach the summing node through an attach switch, closed only in PhiS and Phi-in (cycles 0 to 4). From the first Phi2 on, the summing node carries no Cvar and the Phi2 feedback factor is the same at every gain. The floating units sit at vcm, so the open switch leaks nothing onto the integrator. The ota_loop load lost Cvar with it.
-     - The project's rows gain2_codes_typ, gain4_codes_typ, gain8_codes_typ (tt_1v80_27c, 3 LSB) and gain2_codes_slow, gain4_codes_slow, gain8_codes_slow (ss_1v62_70c, 6 LSB), each at an input whose residue after the first step lay inside the old band; before the change the x4 and x8 rows failed (+4.98, +10.1 and +11.8 LSB), and the x2 rows passed (+0.82 and +4.34 LSB), since the x2 band is too narrow for a 3 or 6 LSB miss. Also gain8_error and ota_pm.
+     - The project's rows gain2_codes_typ, gain4_codes_typ, gain8_codes_typ (tt_1v80_27c, 3 LSB) and gain2_codes_slow, gain4_codes_slow, gain8_codes_slow (ss_1v62_70c, 6 LSB), each at an input whose residue after the first step lay inside the old band; before the change the x4 and x8 rows failed (+4.98, +10.1 and +11.8 LSB), and the x2 rows passed (+0.82 and +4.34 LSB), since the x2 band is too narrow for a 3 or 6 LSB miss. Also gain8_error and ota_pm, and the model's equations, which detach Cvar after Phi_in (doc/model.rst).
    * - 12
      - The leaf schematics were typed out by a writer from SPICE drafts, and the sampler was generated: every pin carried a label, no wire was drawn, and the OTA could not be read from its schematic.
      - high

@@ -147,3 +147,23 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - In the new latch the pair's drains dipped to -0.24 V and an output NAND's stack node to -0.21 V.
      - Charge injection from the drain resets and the strobe, and the NAND's feedback device placed away from its output.
      - Minimum-width drain resets, a slower strobe inverter (L = 1), and the feedback gate next to each NAND's output.
+   * - 34
+     - The first model put a full C2/Cint of the summing-node error into every step, so the Coff sample's kT/C grew elevenfold by the last decision and the model gave 53.5 dB with kT/C alone.
+     - The step equation left out that C2's bottom plate meets the summing node during the share, so the error is shared with C1 and decays from step to step. A transistor conversion with 0.5 fC put on each OTA input after PhiS showed the decay (residue errors growing by 0.6, 0.9, 0.5, 0.3 and 0.2 mV, not by a constant).
+     - The share takes C2's bottom plate voltage into the charge balance of the X node (doc/model.rst, Section 1).
+   * - 35
+     - The model bench first read a halving error of -0.14% on the extracted core at tt_1v80_27c, against -0.015% from the halving bench.
+     - The ratio was fitted from X1 and X2 over two steps of opposite polarity, so the switches' charge, which differs with polarity and lands on X1 when the share opens, read as a ratio error.
+     - Three steps of one polarity are read at the integrator output, where the ratio is (s2 - s3)/(s1 - s2) whatever charge each step adds; a fourth step gives the other polarity's charge. The bench now reads -0.012%.
+   * - 36
+     - ngspice's .noise gave no data in the model's loop deck, and a vector printed after a later analysis was missing.
+     - A save list also restricts the noise analysis's own vectors, and each analysis makes a new current plot.
+     - The loop deck saves nothing explicitly and prints each figure straight after its analysis.
+   * - 37
+     - The model's planted fault, both C2 units drawn 22.0 um square, failed LVS instead of moving the model's SNDR.
+     - LVS compares a capacitor's area within 1%, and 22.0 um squares are 1.8% smaller.
+     - The units are drawn 22.12 um square (0.72%), which passes LVS and moves the halving ratio to 0.5018.
+   * - 38
+     - With mismatch the model misses 56 dB in some samples (53.96 dB at ff_1v98_70c sample 4), with each step falling short by 0.2 to 0.46 mV in both polarities.
+     - Not yet found. The nominal shortfall is 0.002 to 0.07 mV, and an estimate of the refsw switches' charge-injection mismatch gives about 5 uV.
+     - Open, in signoff/pending (attempt 1 of 3).
