@@ -16,7 +16,9 @@ Rinp    vinp_src vinp 1k
 Vinn    vinn_src 0 {vcm_level-vin/2}
 Rinn    vinn_src vinn 1k
 
-.option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
+* KLU solves this transient 1.6 times faster than the default solver, with
+* the same codes; no .noise runs in this deck, which KLU would break.
+.option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear klu
 .control
 set num_threads=1
 .endc

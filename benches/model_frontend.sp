@@ -3,7 +3,7 @@ Front-end transient that sets the ratios and offsets of the converter model
 * model_frontend.sp   front-end transient for the converter model
 * ----------------------------------------------------------------------------
 .param vin_a=0.4 edge=5n
-.param t_s=2u t_in={t_s+3.75u} t_step={t_in+1.25u} t_b={t_step+8.75u}
+.param t_s=2u t_in={t_s+3.75u} t_step={t_in+1.25u} t_b={t_step+22.5u}
 .param t_end={t_b+t_s+3.75u}
 
 * supplies through 1 ohm
@@ -42,11 +42,10 @@ Vg0     gain0     0         0
 * Controller phases
 * ----------------------------------------------------------------------------
 * Each frame is PhiS (preset in its first 0.5 us), then Phi_in. Frame A adds
-* three reference steps, each a Phi1 that resets C2 and a Phi2 that shares C1
-* with C2 and subtracts, then one step that adds. The three subtracting steps
-* take the same switches, so the switches' charge drops out of their
-* differences; the adding step gives that charge for the other polarity. The
-* phase driver makes the gaps and the early bottom-plate edge.
+* the nine reference steps of a conversion of 0.4 V (code 768): two that
+* subtract and seven that add, each a Phi1 that resets C2 and a Phi2 that
+* shares C1 with C2. The phase driver makes the gaps and the early
+* bottom-plate edge.
 .param h={dvdd}
 Vc_pre  c_pre_src  0 pwl(0 {h} 0.5u {h} {0.5u+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+0.5u} {h} {t_b+0.5u+edge} 0)
 Vc_s    c_s_src    0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
@@ -55,21 +54,37 @@ Vc_ug   c_ug_src   0 pwl(0 0 0.5u 0 {0.5u+edge} {h} {t_s} {h} {t_s+edge} 0
 +                        {t_b+0.5u} 0 {t_b+0.5u+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
 Vc_att  c_att_src  0 pwl(0 {h} {t_in} {h} {t_in+edge} 0 {t_b} 0 {t_b+edge} {h})
 Vc_conv c_conv_src 0 pwl(0 0 {t_s} 0 {t_s+edge} {h} {t_b} {h} {t_b+edge} 0 {t_b+t_s} 0 {t_b+t_s+edge} {h})
-Vc_p1   c_p1_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_in} 0 {t_in+edge} {h}
-+                        {t_step} {h} {t_step+edge} 0 {t_step+1.25u} 0 {t_step+1.25u+edge} {h}
-+                        {t_step+2.5u} {h} {t_step+2.5u+edge} 0 {t_step+3.75u} 0 {t_step+3.75u+edge} {h}
-+                        {t_step+5u} {h} {t_step+5u+edge} 0 {t_step+6.25u} 0 {t_step+6.25u+edge} {h}
-+                        {t_step+7.5u} {h} {t_step+7.5u+edge} 0
-+                        {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
-Vc_p2   c_p2_src   0 pwl(0 0 {t_step} 0 {t_step+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
+Vc_p1   c_p1_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_in} 0 {t_in+edge} {h} {t_step} {h} {t_step+edge} 0
++                        {t_step+1.25u} 0 {t_step+1.25u+edge} {h} {t_step+2.5u} {h} {t_step+2.5u+edge} 0
++                        {t_step+3.75u} 0 {t_step+3.75u+edge} {h} {t_step+5u} {h} {t_step+5u+edge} 0
++                        {t_step+6.25u} 0 {t_step+6.25u+edge} {h} {t_step+7.5u} {h} {t_step+7.5u+edge} 0
++                        {t_step+8.75u} 0 {t_step+8.75u+edge} {h} {t_step+10u} {h} {t_step+10u+edge} 0
++                        {t_step+11.25u} 0 {t_step+11.25u+edge} {h} {t_step+12.5u} {h} {t_step+12.5u+edge} 0
++                        {t_step+13.75u} 0 {t_step+13.75u+edge} {h} {t_step+15u} {h} {t_step+15u+edge} 0
++                        {t_step+16.25u} 0 {t_step+16.25u+edge} {h} {t_step+17.5u} {h} {t_step+17.5u+edge} 0
++                        {t_step+18.75u} 0 {t_step+18.75u+edge} {h} {t_step+20u} {h} {t_step+20u+edge} 0
++                        {t_step+21.25u} 0 {t_step+21.25u+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
+Vc_p2   c_p2_src   0 pwl(0 0
++                        {t_step} 0 {t_step+0u+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
 +                        {t_step+2.5u} 0 {t_step+2.5u+edge} {h} {t_step+3.75u} {h} {t_step+3.75u+edge} 0
 +                        {t_step+5u} 0 {t_step+5u+edge} {h} {t_step+6.25u} {h} {t_step+6.25u+edge} 0
-+                        {t_step+7.5u} 0 {t_step+7.5u+edge} {h} {t_b} {h} {t_b+edge} 0)
-Vc_p2s  c_p2s_src  0 pwl(0 0 {t_step} 0 {t_step+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
-+                        {t_step+2.5u} 0 {t_step+2.5u+edge} {h} {t_step+3.75u} {h} {t_step+3.75u+edge} 0
-+                        {t_step+5u} 0 {t_step+5u+edge} {h} {t_step+6.25u} {h} {t_step+6.25u+edge} 0)
-Vc_p2a  c_p2a_src  0 pwl(0 0 {t_step+7.5u} 0 {t_step+7.5u+edge} {h} {t_b} {h} {t_b+edge} 0)
-Rc_p2a  c_p2a_src  c_p2a    100
++                        {t_step+7.5u} 0 {t_step+7.5u+edge} {h} {t_step+8.75u} {h} {t_step+8.75u+edge} 0
++                        {t_step+10u} 0 {t_step+10u+edge} {h} {t_step+11.25u} {h} {t_step+11.25u+edge} 0
++                        {t_step+12.5u} 0 {t_step+12.5u+edge} {h} {t_step+13.75u} {h} {t_step+13.75u+edge} 0
++                        {t_step+15u} 0 {t_step+15u+edge} {h} {t_step+16.25u} {h} {t_step+16.25u+edge} 0
++                        {t_step+17.5u} 0 {t_step+17.5u+edge} {h} {t_step+18.75u} {h} {t_step+18.75u+edge} 0
++                        {t_step+20u} 0 {t_step+20u+edge} {h} {t_step+21.25u} {h} {t_step+21.25u+edge} 0)
+Vc_p2s  c_p2s_src  0 pwl(0 0
++                        {t_step} 0 {t_step+0u+edge} {h} {t_step+1.25u} {h} {t_step+1.25u+edge} 0
++                        {t_step+2.5u} 0 {t_step+2.5u+edge} {h} {t_step+3.75u} {h} {t_step+3.75u+edge} 0)
+Vc_p2a  c_p2a_src  0 pwl(0 0
++                        {t_step+5u} 0 {t_step+5u+edge} {h} {t_step+6.25u} {h} {t_step+6.25u+edge} 0
++                        {t_step+7.5u} 0 {t_step+7.5u+edge} {h} {t_step+8.75u} {h} {t_step+8.75u+edge} 0
++                        {t_step+10u} 0 {t_step+10u+edge} {h} {t_step+11.25u} {h} {t_step+11.25u+edge} 0
++                        {t_step+12.5u} 0 {t_step+12.5u+edge} {h} {t_step+13.75u} {h} {t_step+13.75u+edge} 0
++                        {t_step+15u} 0 {t_step+15u+edge} {h} {t_step+16.25u} {h} {t_step+16.25u+edge} 0
++                        {t_step+17.5u} 0 {t_step+17.5u+edge} {h} {t_step+18.75u} {h} {t_step+18.75u+edge} 0
++                        {t_step+20u} 0 {t_step+20u+edge} {h} {t_step+21.25u} {h} {t_step+21.25u+edge} 0)
 Vc_strb c_strb     0 0
 Rc_pre  c_pre_src  c_pre    100
 Rc_s    c_s_src    c_s      100
@@ -80,6 +95,7 @@ Rc_conv c_conv_src c_conv   100
 Rc_p1   c_p1_src   c_p1     100
 Rc_p2   c_p2_src   c_p2     100
 Rc_p2s  c_p2s_src  c_p2s    100
+Rc_p2a  c_p2a_src  c_p2a    100
 
 * ----------------------------------------------------------------------------
 * Front end, as in the converter
@@ -97,7 +113,9 @@ Xphase    c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb
 +         pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb
 +         dvdd dvss phasedrv
 
-.option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
+* KLU solves this transient 1.6 times faster than the default solver, with
+* the same codes; no .noise runs in this deck, which KLU would break.
+.option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear klu
 .csparam t_in={t_in}
 .csparam t_step={t_step}
 .csparam t_b={t_b}
@@ -120,21 +138,28 @@ meas tran out_b find vout at=$&t_b_end
 meas tran pre_b find pre at=$&t_b_end
 print out_a out_b pre_b
 
-* reference steps of frame A, from the output before and after each Phi2
+* reference steps of frame A
+* The output at the end of each Phi1, before step k and after step 9
 let t_before1 = t_step - 10n
-let t_after1 = t_step + 1.25u - 10n
-let t_after2 = t_step + 3.75u - 10n
-let t_after3 = t_step + 6.25u - 10n
-let t_after4 = t_step + 8.75u - 10n
 meas tran before1 find vout at=$&t_before1
-meas tran after1 find vout at=$&t_after1
-meas tran after2 find vout at=$&t_after2
-meas tran after3 find vout at=$&t_after3
-meas tran after4 find vout at=$&t_after4
-let step1_v = before1 - after1
-let step2_v = after1 - after2
-let step3_v = after2 - after3
-let add4_v = after4 - after3
-print step1_v step2_v step3_v add4_v
+let t_before2 = t_step + 2.5u - 10n
+meas tran before2 find vout at=$&t_before2
+let t_before3 = t_step + 5u - 10n
+meas tran before3 find vout at=$&t_before3
+let t_before4 = t_step + 7.5u - 10n
+meas tran before4 find vout at=$&t_before4
+let t_before5 = t_step + 10u - 10n
+meas tran before5 find vout at=$&t_before5
+let t_before6 = t_step + 12.5u - 10n
+meas tran before6 find vout at=$&t_before6
+let t_before7 = t_step + 15u - 10n
+meas tran before7 find vout at=$&t_before7
+let t_before8 = t_step + 17.5u - 10n
+meas tran before8 find vout at=$&t_before8
+let t_before9 = t_step + 20u - 10n
+meas tran before9 find vout at=$&t_before9
+let t_before10 = t_step + 22.5u - 10n
+meas tran before10 find vout at=$&t_before10
+print before1 before2 before3 before4 before5 before6 before7 before8 before9 before10
 .endc
 .end

@@ -40,7 +40,9 @@ VIN_A = 0.4
 
 MIM_FARAD_PER_UM2 = 2e-15
 
-FRONTEND_FIGURES = ["out_a", "out_b", "pre_b", "step1_v", "step2_v", "step3_v", "add4_v"]
+FRONTEND_FIGURES = ["out_a", "out_b", "pre_b"] + [f"before{k}" for k in range(1, 11)]
+SUBTRACTING_STEPS = 2
+MISFIT_LIMIT = 1e-3
 LOOP_FIGURES = ["ota_gain", "pre_gain", "ota_noise_v", "pre_noise_v"]
 FIGURE_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 
@@ -174,6 +176,40 @@ def capacitances(netlist_path, gain):
 # Parameters from the block simulations
 # ----------------------------------------------------------------------------
 
+def fit_steps(front):
+    """Least-squares fit of the nine steps of frame A to A r^k + E
+
+    Steps 1 and 2 subtract, the rest add. For each trial r the fit is linear
+    in A and the two E, so r is scanned and then refined about the best.
+    """
+    levels = np.array([front[f"before{k}"] for k in range(1, 11)])
+    moves = -np.diff(levels)
+    moves[SUBTRACTING_STEPS:] = -moves[SUBTRACTING_STEPS:]
+    k = np.arange(1, moves.size + 1)
+    subtracting = (k <= SUBTRACTING_STEPS).astype(float)
+
+    def solve(ratio):
+        design = np.column_stack([ratio ** k, subtracting, 1.0 - subtracting])
+        coefficients, *_ = np.linalg.lstsq(design, moves, rcond=None)
+        return coefficients, moves - design @ coefficients
+
+    def misfit(ratio):
+        return float(np.sum(solve(ratio)[1] ** 2))
+
+    trials = np.linspace(0.49, 0.51, 2001)
+    best = trials[int(np.argmin([misfit(ratio) for ratio in trials]))]
+    for width in (1e-5, 1e-6, 1e-7):
+        trials = np.linspace(best - width, best + width, 41)
+        best = trials[int(np.argmin([misfit(ratio) for ratio in trials]))]
+    if best in (0.49, 0.51):
+        raise BenchError(f"the steps of frame A fit no halving ratio between 0.49 and 0.51: {moves}")
+    (amplitude, subtract_e, add_e), residue = solve(best)
+    rms = float(np.sqrt(np.mean(residue ** 2)))
+    if rms > MISFIT_LIMIT:
+        raise BenchError(f"the steps of frame A miss the step equation by {rms * 1e3:.3f} mV rms: {moves}")
+    return float(best), float(amplitude), float(subtract_e), float(add_e), rms
+
+
 def parameters(front, loop, caps, temperature):
     params = model.Parameters(temperature=temperature, ota_gain=loop["ota_gain"], **caps)
 
@@ -182,16 +218,14 @@ def parameters(front, loop, caps, temperature):
     transfer = (front["out_a"] - front["out_b"]) / VIN_A
     params.cvar_cint = transfer / model.closed_loop(1.0, params)
 
-    # Three subtracting steps of A r^k + E, where A = 0.8 C2/Cint and E is
-    # the switches' charge, give the halving ratio from their differences.
-    # The fourth step adds, with the other switches' charge.
-    steps = [front[f"step{k}_v"] for k in (1, 2, 3)]
-    ratio = (steps[1] - steps[2]) / (steps[0] - steps[1])
+    # Each step, Phi1 and Phi2, moves the output by A r^k + E, where A = 0.8 C2/Cint
+    # and E is the charge of the step's switches, one E for each polarity.
+    ratio, amplitude, subtract_e, add_e, misfit = fit_steps(front)
     params.share_p = params.share_n = ratio
-    amplitude = (steps[0] - steps[1]) / (ratio * (1.0 - ratio))
     params.c2_cint = amplitude / model.VREF / model.closed_loop(1.0, params)
-    params.subtract_offset = steps[0] - amplitude * ratio
-    params.add_offset = front["add4_v"] - amplitude * ratio ** 4
+    params.subtract_charge = -subtract_e
+    params.add_charge = add_e
+    params.step_misfit = misfit
 
     # comparator zero, referred to the integrator output
     params.comp_offset = front["pre_b"] / loop["pre_gain"] - front["out_b"]
@@ -207,8 +241,9 @@ def print_parameters(params, loop):
         ("c2_cint", params.c2_cint),
         ("share", params.share_p),
         ("halving_error_pct", 100 * (params.share_p + params.share_n - 1.0)),
-        ("subtract_offset_mv", 1e3 * params.subtract_offset),
-        ("add_offset_mv", 1e3 * params.add_offset),
+        ("step_misfit_uv", 1e6 * params.step_misfit),
+        ("subtract_charge_mv", 1e3 * params.subtract_charge),
+        ("add_charge_mv", 1e3 * params.add_charge),
         ("ota_gain_db", 20 * math.log10(params.ota_gain)),
         ("transfer_offset_mv", 1e3 * params.transfer_offset),
         ("comp_offset_mv", 1e3 * params.comp_offset),

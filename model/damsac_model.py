@@ -33,8 +33,9 @@ class Parameters:
     c2_cint: float = 1.0            # C2/Cint
     share_p: float = 0.5            # (C1 + Cx1)/(C1 + Cx1 + C2 + Cx2), p side
     share_n: float = 0.5            # the same, n side
-    subtract_offset: float = 0.0    # switch charge of a subtracting step at the output, V
-    add_offset: float = 0.0         # the same, adding step
+    subtract_charge: float = 0.0    # switch charge of a subtracting step and its Phi1, at the output, V
+    add_charge: float = 0.0         # the same, adding step
+    step_misfit: float = 0.0        # rms misfit of the measured steps to the step equation, V
     ota_gain: float = np.inf        # OTA open-loop gain, V/V
 
     # residual offsets
@@ -169,7 +170,7 @@ def step(state, decision, params, rng=None):
     # charge of the switches that each polarity closes
     moved = (state.x2_p - y2_p - reset_p) - (state.x2_n - y2_n - reset_n)
     polarity = np.where(decision, -1.0, 1.0)
-    switches = np.where(decision, -params.subtract_offset, params.add_offset)
+    switches = np.where(decision, params.subtract_charge, params.add_charge)
     loop = closed_loop(params.c2_cint, params)
     state.vout = state.vout + polarity * loop * params.c2_cint * moved + switches
     return state

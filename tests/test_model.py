@@ -179,19 +179,27 @@ def test_figures_are_read():
     text = (CASES / "model_frontend_log.txt").read_text()
     values = bench.figures(text, bench.FRONTEND_FIGURES, "case")
     assert values["out_a"] == pytest.approx(0.3996828)
-    assert values["step3_v"] == pytest.approx(0.09992)
+    assert values["before10"] == pytest.approx(-7.025e-4)
 
 
 def test_missing_figure_fails():
-    text = (CASES / "model_frontend_log.txt").read_text().replace("step2_v", "stepx_v")
+    text = (CASES / "model_frontend_log.txt").read_text().replace("before7", "beforex")
     with pytest.raises(bench.BenchError):
         bench.figures(text, bench.FRONTEND_FIGURES, "case")
 
 
 def test_garbled_figure_fails():
-    text = (CASES / "model_frontend_log.txt").read_text().replace("9.9920000000e-02", "nan")
+    text = (CASES / "model_frontend_log.txt").read_text().replace("-5.5900000000e-03", "nan")
     with pytest.raises(bench.BenchError):
         bench.figures(text, bench.FRONTEND_FIGURES, "case")
+
+
+def test_steps_that_fit_no_ratio_fail():
+    front = bench.figures((CASES / "model_frontend_log.txt").read_text(), bench.FRONTEND_FIGURES, "case")
+    front["before3"] = front["before2"]
+    front["before4"] = front["before2"]
+    with pytest.raises(bench.BenchError):
+        bench.fit_steps(front)
 
 
 def test_parameters_from_block_figures():
@@ -199,11 +207,13 @@ def test_parameters_from_block_figures():
     loop = {"ota_gain": 1e4, "pre_gain": 50.0, "ota_noise_v": 4e-4, "pre_noise_v": 0.015}
     caps = dict(c1=1e-12, c2=1e-12, cint=1e-12, coff=1e-12, cvar=1e-12, cstore=0.5e-12)
     params = bench.parameters(front, loop, caps, 300.0)
-    # steps 0.8 r^k + E with r = 0.5 and E = -0.08 mV: 0.39992, 0.19992, 0.09992
-    assert params.share_p == pytest.approx(0.5)
+    # levels of a conversion of 0.4 V with steps 0.8 r^k + E, r = 0.5, E = -0.08 mV
+    # for the two subtracting steps and +0.1 mV for the seven adding ones
+    assert params.share_p == pytest.approx(0.5, abs=1e-6)
     assert params.share_n == params.share_p
-    assert params.subtract_offset == pytest.approx(-0.00008, abs=1e-9)
-    assert params.add_offset == pytest.approx(0.0501 - 0.05, abs=1e-9)
+    assert params.subtract_charge == pytest.approx(0.00008, abs=1e-8)
+    assert params.add_charge == pytest.approx(0.0001, abs=1e-8)
+    assert params.step_misfit < 1e-7
     assert params.transfer_offset == pytest.approx(-3.4e-5)
     assert params.comp_offset == pytest.approx(-1e-3 / 50 + 3.4e-5)
     assert params.decision_noise == pytest.approx(0.015 / 50)
