@@ -40,7 +40,7 @@ Each case below was worked through the plan before design started and broke it. 
      - Noise at 70 C left out the Cint reset, the Coff sample, the C1 sample, the C1/C2 shares and the comparator's storage capacitors, so the stretch SNDR of 59 dB was out of reach.
      - high
      - Every sampling event goes into the model with its weight, the storage capacitors are 0.5 pF or more, and the halving error is held to 0.05%.
-     - The model (model/damsac_model.py) draws every sampling event with its weight (doc/model.rst, Section 2), and tests/test_model.py checks it against an ideal quantiser and the closed-form DNL of a known halving error. sndr_model and sndr_stretch run in CI at every corner and five samples: the nominal corners give 57.2 to 57.95 dB, and with mismatch the row is missed (53.96 dB at worst, signoff/pending). The halving error is -0.006 to -0.039% at the nominal corners (model bench), inside 0.05%. The storage capacitors are 0.52 pF in the preamplifier schematic.
+     - The model (model/damsac_model.py) draws every sampling event with its weight (doc/model.rst, Section 2), and tests/test_model.py checks it against an ideal quantiser and the closed-form DNL of a known halving error. sndr_model and sndr_stretch run in CI at every corner with five mismatch samples each (figures in the README). The halving error read by the model bench is -0.03 to -0.08%, a little over the 0.05% of the fix at the ff corners, and the stretch row stays missed. The storage capacitors are 0.52 pF in the preamplifier schematic.
    * - 6
      - After a supply ramp at ss_1v62_0c the OTA in unity gain starts with inputs and outputs at 0 V, its input pair and output devices are off, and the kick through Coff cannot lift it, so no conversion works.
      - high

@@ -152,9 +152,9 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - The step equation left out that C2's bottom plate meets the summing node during the share, so the error is shared with C1 and decays from step to step. A transistor conversion with 0.5 fC put on each OTA input after PhiS showed the decay (residue errors growing by 0.6, 0.9, 0.5, 0.3 and 0.2 mV, not by a constant).
      - The share takes C2's bottom plate voltage into the charge balance of the X node (doc/model.rst, Section 1).
    * - 35
-     - The model bench first read a halving error of -0.14% on the extracted core at tt_1v80_27c, against -0.015% from the halving bench.
-     - The ratio was fitted from X1 and X2 over two steps of opposite polarity, so the switches' charge, which differs with polarity and lands on X1 when the share opens, read as a ratio error.
-     - Three steps of one polarity are read at the integrator output, where the ratio is (s2 - s3)/(s1 - s2) whatever charge each step adds; a fourth step gives the other polarity's charge. The bench now reads -0.012%.
+     - The model bench first read a halving error of -0.14% on the extracted core at tt_1v80_27c, against -0.015% from the halving bench, and with mismatch steps that fell short by up to 0.46 mV, so sndr_model missed 56 dB at ff_1v98_70c (53.96 dB).
+     - The ratio was fitted from X1 and X2 over two steps of opposite polarity, and then from three output steps, each read over its Phi2 while the next difference also spanned a Phi1. The switches' charge, which differs with polarity and arrives partly as the step's switches open, read as a ratio error and a step charge, and three steps in one direction drove the output to -0.3 V, far from a conversion's residues. A leakage ramp was ruled out by reading the output during each Phi2.
+     - Frame A now runs the nine steps of a conversion of 0.4 V, and the output at the end of each Phi1 is fitted to A r^k + E by least squares, with one E for each polarity. The misfit is 3 to 13 uV rms, the halving error -0.03 to -0.08%, and sndr_model is met (doc/model.rst).
    * - 36
      - ngspice's .noise gave no data in the model's loop deck, and a vector printed after a later analysis was missing.
      - A save list also restricts the noise analysis's own vectors, and each analysis makes a new current plot.
@@ -162,8 +162,12 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
    * - 37
      - The model's planted fault, both C2 units drawn 22.0 um square, failed LVS instead of moving the model's SNDR.
      - LVS compares a capacitor's area within 1%, and 22.0 um squares are 1.8% smaller.
-     - The units are drawn 22.12 um square (0.72%), which passes LVS and moves the halving ratio to 0.5018.
+     - The units are drawn 22.12 um square (0.72%), which passes LVS and moves the halving ratio to about 0.5018.
    * - 38
-     - With mismatch the model misses 56 dB in some samples (53.96 dB at ff_1v98_70c sample 4), with each step falling short by 0.2 to 0.46 mV in both polarities.
-     - Not yet found. The nominal shortfall is 0.002 to 0.07 mV, and an estimate of the refsw switches' charge-injection mismatch gives about 5 uV.
-     - Open, in signoff/pending (attempt 1 of 3).
+     - A deck run by hand from a model run's folder gave other mismatch draws than the same deck under signoff (out_a 0.39986 against 0.39994 V).
+     - signoff points ngspice at its own .spiceinit (ngbehavior=hsa and others) through SPICE_USERINIT_DIR, and the plain ngspice uses none.
+     - Runs by hand set SPICE_USERINIT_DIR to the run's spice folder under build/signoff/.
+   * - 39
+     - The conversion rows and the model bench took about 105 s and 70 s of CPU a run, which put CI near 40 minutes.
+     - The default sparse solver.
+     - The transient benches (convert, gain8, startup, model_frontend) use KLU, 1.6 times faster with the same codes and residues at tt_1v80_27c. The .noise deck keeps the default solver, which KLU would break.

@@ -28,7 +28,7 @@ Voltages are differential and relative to vcm. G = Cvar/Cint, c = C2/Cint, r = (
      - x2 = kT/C2 noise on each side
    * - Phi2
      - ``share``, ``step``
-     - x = r x1 + (1 - r)(x2 + y2), where y2 is the summing node that the polarity switches give C2; vout moves by -/+ c (x - y2 - x2) / (1 + (1 + c)/A), less the switches' charge of a subtracting or adding step
+     - x = r x1 + (1 - r)(x2 + y2), where y2 is the summing node that the polarity switches give C2; vout moves by -/+ c (x - y2 - x2) / (1 + (1 + c)/A), and by the charge that the switches of a subtracting or an adding step leave at the output
 
 The code is MSB-aligned: decision k sets bit 10 - k. With ideal parameters the model is an ideal quantiser (tests/test_model.py).
 
@@ -45,7 +45,7 @@ The model bench simulates two decks through the run's header and cells (the extr
    * - G, transfer offset
      - benches/model_frontend.sp: two frames of PhiS and Phi_in, at vin = 0.4 V and at zero, through the real phase driver
    * - r, c, step charge
-     - the same deck: three subtracting steps fit A r^k + E, so r = (s2 - s3)/(s1 - s2) is free of the switches' charge E; a fourth step adds and gives E for that polarity
+     - the same deck: frame A goes on through the nine steps of a conversion of 0.4 V (two subtracting, seven adding), and the output at the end of each Phi1 is fitted to A r^k + E by least squares, with one E for each polarity; the misfit is printed and must stay under 1 mV rms
    * - A
      - benches/model_loops.sp: the Phi2 loop of ota_loop, output over input at 1 Hz
    * - comparator offset
@@ -62,7 +62,7 @@ kT/C noise is drawn from a fixed seed at each sampling event with its own weight
 
 SNDR is taken from a coherent -1 dBFS tone of 163 cycles in 4,096 codes (994.9 Hz at 25 kS/s), unwindowed, and ENOB is (SNDR - 1.76)/6.02.
 
-Without mismatch (``make sndr CORNER=...``, one run at each corner) the model gives the figures below.
+Without mismatch (``make sndr CORNER=...``, one run at each corner, runs/sndr.toml) the model gives the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -70,45 +70,54 @@ Without mismatch (``make sndr CORNER=...``, one run at each corner) the model gi
    * - Corner
      - SNDR (dB)
      - Halving error (%)
+     - Step misfit (uV rms)
      - Decision noise (uV rms)
    * - tt_1v80_27c
-     - 57.66
-     - -0.012
+     - 57.49
+     - -0.052
+     - 7.3
      - 295
    * - ss_1v62_0c
-     - 57.95
-     - -0.039
+     - 57.83
+     - -0.049
+     - 6.9
      - 266
    * - ss_1v62_70c
-     - 57.37
-     - -0.017
+     - 57.32
+     - -0.045
+     - 6.5
      - 306
    * - ff_1v98_0c
-     - 57.73
-     - -0.009
+     - 57.47
+     - -0.061
+     - 8.5
      - 294
    * - ff_1v98_70c
-     - 57.22
-     - -0.006
+     - 57.00
+     - -0.055
+     - 8.3
      - 333
 
-With the five mismatch samples of sndr_model (a run of runs/sndr.toml with samples = 5 added, outside CI) the model gives 55.72 to 57.47 dB at tt_1v80_27c, 56.65 to 57.86 dB at ss_1v62_0c, 56.20 to 57.22 dB at ss_1v62_70c, 54.92 to 57.61 dB at ff_1v98_0c and 53.96 to 57.08 dB at ff_1v98_70c. sndr_model is therefore missed, and it stands in signoff/pending with this figure.
-
-The samples that miss share one signature. Each step of the converter falls short by a fixed amount, 0.2 to 0.46 mV in both polarities, and the halving error rises to 0.09 to 0.15%. A step that falls short by 0.4 mV is a quarter of the last step, which puts DNL spikes of about 1 LSB at every 16th and 32nd code (doc/linearity.png). Nominal runs show 0.002 to 0.07 mV, so the shortfall comes from mismatch. A charge-injection mismatch of the minimum-size refsw switches gives about 5 uV by estimate, far less, and the cause is not yet found. A deliberate summing-node charge on a transistor conversion showed that an error stored on Coff does not grow by a full C2/Cint a step. It decays through C1 at each share, and the share equation above carries that.
+With mismatch the five samples of sndr_model give MISMATCH_TEXT. The decision noise, the OTA's thermal noise at the integrator output as the preamplifier passes it, is the largest term after quantization: without it the model gains about 0.6 dB. The stretch row's 59 dB would need it, and the step charges, much smaller.
 
 The thirty seeds of the longer run are in doc/linearity.rst (``make linearity``).
 
 4. Agreement with the transistors
 ---------------------------------
 
-At each corner and each input of model_agreement the model bench also converts the input on transistors with the extracted core, as the convert bench does, and prints the model's noiseless code less the transistor code. A run at tt_1v80_27c and +0.4008 V gave 768 against 768 (``signoff sim signoff/damsac.toml model --corner tt_1v80_27c --samples 0 --at vin=0.4008``). CI's figures are in the README.
+At each corner and each input of model_agreement the model bench also converts the input on transistors with the extracted core, as the convert bench does, and prints the model's noiseless code less the transistor code. AGREEMENT_TEXT
 
 5. Planted fault
 ----------------
 
-tests/faults/model_c2_small.patch draws both C2 units 22.12 um square instead of 22.2 um, inside the 1% on capacitor area that LVS allows. In a patched copy the model bench read a halving error of +0.34% and gave 53.26 dB at tt_1v80_27c, against 57.66 dB. The fault is not judged in CI yet, because sndr_model already fails without it (signoff/pending). The first draft drew the units 22.0 um square, and LVS failed on their 1.8% smaller area.
+tests/faults/model_c2_small.patch draws both C2 units 22.12 um square instead of 22.2 um, inside the 1% on capacitor area that LVS allows, and its [[fault]] entry reruns sndr_model on the patched copy. In a patched copy at ff_1v98_70c the model bench read a halving error of +0.30% and gave 53.01 dB, against 57.00 dB (runs/sndr.toml). The first draft drew the units 22.0 um square, and LVS failed on their 1.8% smaller area.
 
-6. What the model leaves out
+6. How the step fit was found
+-----------------------------
+
+The first fits read the halving ratio from two or three steps, and gave ratio errors of -0.14% and step charges of up to 0.46 mV that no estimate explained ("damsac design failures", entries 35 and 38). Each step's output was read over its Phi2 alone while the next difference spanned a Phi1 as well, and steps driven three times in one direction took the output to -0.3 V, far from where a conversion works. Reading the nine steps of a real conversion at the end of each Phi1 fits the step equation to 3 to 13 uV rms at every corner and sample, and the ratio and charges come out of one least-squares fit.
+
+7. What the model leaves out
 ----------------------------
 
-The OTA's slewing and settling, its gain compression over the output swing, switch leakage and droop, the comparator's metastability and the latch's own offset (divided by the preamplifier's gain of about 70) are not modelled. The per-side halving ratios are not separated, since the fit reads the differential output.
+The OTA's slewing and settling, its gain compression over the output swing, switch leakage and droop, the comparator's metastability and the latch's own offset (divided by the preamplifier's gain of about 70) are not modelled. The per-side halving ratios are not separated, since the fit reads the differential output, and the charge of a step is taken as the same at every step of its polarity.

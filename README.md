@@ -49,7 +49,7 @@ The figures below come from `signoff run` on signoff/damsac.toml and signoff/cor
 | gain2_codes_typ, gain4_codes_typ, gain8_codes_typ (own) | ±3 LSB | -0.18, -1.02, -1.24 LSB | tt_1v80_27c | extracted core | CI run |
 | gain2_codes_slow, gain4_codes_slow, gain8_codes_slow (own) | ±6 LSB | -0.66, -0.90, -1.24 LSB | ss_1v62_70c | extracted core | CI run |
 | core DRC, LVS | 0 errors, match | 0 errors (KLayout deck and Magic's full rules), match for core and bias | | layout | CI run (core.toml) |
-| sndr_model | ≥ 56 dB | missed: MODEL_SNDR | all five corners, 5 mismatch samples each | model, from block simulations of the extracted core | CI run; pending (doc/model.rst) |
+| sndr_model | ≥ 56 dB | MODEL_SNDR | all five corners, 5 mismatch samples each | model, from block simulations of the extracted core | CI run |
 | sndr_stretch | ≥ 59 dB (stretch) | missed, the same figures | | model | CI run |
 | model_agreement | ±2 LSB, five inputs | AGREEMENT | all five corners | model against the extracted core on transistors | CI run |
 | ctrl_bench | 0 failures | CTRL_FAILURES (3,004,573 checks, 5,521 conversions, 6 mid-frame resets) | | RTL in Verilator | CI run |
@@ -66,7 +66,7 @@ The conversion rows judge the first frame after reset. The convert and gain8 ben
 
 CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 21.4 minutes on 8 cores and 145 CPU minutes, of which signoff/damsac.toml took most; its planted faults took 348 s. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 97.1 to 167.2 s (median 113.6 s, 31 nominal runs) and 83.4 to 123.6 s for the 10 mismatch samples (median 97.4 s), gain8 168 to 214 s, startup 202 to 236 s. An earlier CI run of the same design took 17.9 minutes, with convert at a median of 92.9 s, and the run of the final commit, which changed only tools/corners.py and this file, 19.0 minutes. A mismatch sample is no slower in itself: one nominal run and two samples side by side at tt_1v80_27c took 68.5, 68.4 and 67.7 s. Each run's time grows with the number of runs that share the machine, which explains the earlier 162 s for mismatch samples: they ran among a full load of other conversions.
 
-Open items stand in signoff/pending, which CI prints. sndr_model is missed: the model meets 56 dB at every corner without mismatch (57.2 to 57.95 dB), but with mismatch some samples fall to 53.96 dB, because each step then falls short by up to 0.46 mV, for a cause not yet found (doc/model.rst, attempt 1 of 3). The model's planted fault, a C2 unit drawn small, is built and moves the model's SNDR from 57.66 to 53.26 dB in a patched copy, but it cannot be judged while its row fails on the clean design, so it is listed there instead of being a [[fault]] entry. The bias cell draws 2.23 µA besides ibias against the plan's 2 µA budget (no row is missed). Every other row is met, and every planted fault that signoff runs is caught.
+Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. The list holds one item found while building: the bias cell draws 2.23 µA besides ibias at tt_1v80_27c against the plan's 2 µA budget (power_blocks bench, extracted bias cell); no row is missed because of it.
 
 ## Layout
 
@@ -180,7 +180,7 @@ Every deck drives the pins through the source impedances and edges of the pin ta
 
 ## Tests
 
-`make test` runs tests/ with pytest: the request checks, N-bit error and output parsing of tools/convert.py (known answers at 6 and 10 bits, a factor of 2, a swapped sign, the bench's own error expression, missing and garbled runs, which must fail), tools/runtimes.py (known times in either order, mismatch runs kept apart, a log without a time, an empty folder) and tools/pexcaps.py (a cut-down extracted netlist in tests/cases/, signs kept, units, a garbled value, a missing net or file). The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/startup_no_bias.patch (the core's nbias tied to avss, aimed at startup), tests/faults/startup_bias_swap.patch (nbias and pbias swapped at the core), and tests/faults/layout_open_via.patch (a via2 left out under the OTA's tail, aimed at LVS of the core). tools/ctrl_bench.py, tools/flow.py and tools/datasheet.py have their own tests (garbled, missing and repeated figures, known reports). tests/test_model.py holds the model's known answers: an ideal 10-bit quantiser of a -1 dBFS sine gives 60.96 dB, half the amplitude 6 dB less, a swapped sign the same SNDR, an incoherent tone and a garbled record fail; at zero error the model gives the hand-computed codes of the codes_typ inputs, and a known halving error gives its closed-form DNL at the MSB; missing or garbled simulation output fails. tests/faults/ctrl_decision_bit.patch (each decision stored one bit low) is aimed at ctrl_bench. The CI run caught all four [[fault]] entries. tests/faults/model_c2_small.patch is the model's fault, listed in signoff/pending (see Results).
+`make test` runs tests/ with pytest: the request checks, N-bit error and output parsing of tools/convert.py (known answers at 6 and 10 bits, a factor of 2, a swapped sign, the bench's own error expression, missing and garbled runs, which must fail), tools/runtimes.py (known times in either order, mismatch runs kept apart, a log without a time, an empty folder) and tools/pexcaps.py (a cut-down extracted netlist in tests/cases/, signs kept, units, a garbled value, a missing net or file). The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/startup_no_bias.patch (the core's nbias tied to avss, aimed at startup), tests/faults/startup_bias_swap.patch (nbias and pbias swapped at the core), and tests/faults/layout_open_via.patch (a via2 left out under the OTA's tail, aimed at LVS of the core). tools/ctrl_bench.py, tools/flow.py and tools/datasheet.py have their own tests (garbled, missing and repeated figures, known reports). tests/test_model.py holds the model's known answers: an ideal 10-bit quantiser of a -1 dBFS sine gives 60.96 dB, half the amplitude 6 dB less, a swapped sign the same SNDR, an incoherent tone and a garbled record fail; at zero error the model gives the hand-computed codes of the codes_typ inputs, a known halving error gives its closed-form DNL at the MSB, and the step fit recovers a known ratio and charges; missing or garbled simulation output fails. Two more planted faults come with this work: tests/faults/ctrl_decision_bit.patch (each decision stored one bit low) aimed at ctrl_bench, and tests/faults/model_c2_small.patch (both C2 units drawn 0.72% small, which LVS passes) aimed at sndr_model. The CI run caught all FAULT_COUNT.
 
 ## Documents
 
