@@ -4,7 +4,7 @@ Front-end transient that sets the ratios and offsets of the converter model
 * ----------------------------------------------------------------------------
 .param vin_a=0.4 edge=5n
 .param t_s=2u t_in={t_s+3.75u} t_step={t_in+1.25u} t_b={t_step+22.5u}
-.param t_end={t_b+t_s+3.75u}
+.param t_end={t_b+t_s+1.25u}
 
 * supplies through 1 ohm
 Vavdd   avdd_src  0         {vdd}
@@ -41,11 +41,11 @@ Vg0     gain0     0         0
 * ----------------------------------------------------------------------------
 * Controller phases
 * ----------------------------------------------------------------------------
-* Each frame is PhiS (preset in its first 0.5 us), then Phi_in. Frame A adds
-* the nine reference steps of a conversion of 0.4 V (code 768): two that
-* subtract and seven that add, each a Phi1 that resets C2 and a Phi2 that
-* shares C1 with C2. The phase driver makes the gaps and the early
-* bottom-plate edge.
+* Each frame is PhiS (preset in its first 0.5 us), then Phi_in, which frame B
+* cuts to half a cycle, enough at gain x1. Frame A adds the nine reference
+* steps of a conversion of 0.4 V (code 768): two that subtract and seven that
+* add, each a Phi1 that resets C2 and a Phi2 that shares C1 with C2. The phase
+* driver makes the gaps and the early bottom-plate edge.
 .param h={dvdd}
 Vc_pre  c_pre_src  0 pwl(0 {h} 0.5u {h} {0.5u+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+0.5u} {h} {t_b+0.5u+edge} 0)
 Vc_s    c_s_src    0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
@@ -124,7 +124,9 @@ Xphase    c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb
 .control
 set num_threads=1
 save v(outp) v(outn) v(pre_p) v(pre_n)
-tran 5n $&t_end 0 10n
+* A 50 ns step ceiling moves the step levels by about 1 uV against 10 ns, far
+* below the step fit's misfit, and takes a quarter less time.
+tran 5n $&t_end 0 50n
 let vout = v(outp) - v(outn)
 let pre = v(pre_p) - v(pre_n)
 

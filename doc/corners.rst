@@ -191,7 +191,7 @@ Halving error. runs/mismatch.toml runs the halving bench (the core's C1 and C2 w
      - 0.0144%
      - -0.043 to +0.010%
 
-A halving error of 0.1% gives about one LSB of DNL at the MSB, so these are 0.15 to 0.45 LSB at the worst seed. The sigma is far below the 0.18% expected for single 1 pF units: the kit's mismatch model for cap_mim_m3_1 spreads a 22.2 um unit much less than that estimate assumed. The mean of about -0.015% is systematic, the same with and without layout, and sits inside the plan's 0.02% for C2/C1 (Cx1 - Cx2 is 0.00 fF on the extracted core). The model is to take its ratios from the same bench.
+A halving error of 0.1% gives about one LSB of DNL at the MSB, so these are 0.15 to 0.45 LSB at the worst seed. The sigma is far below the 0.18% expected for single 1 pF units: the kit's mismatch model for cap_mim_m3_1 spreads a 22.2 um unit much less than that estimate assumed. The mean of about -0.015% is systematic, the same with and without layout, and sits inside the plan's 0.02% for C2/C1 (Cx1 - Cx2 is 0.00 fF on the extracted core). The model bench reads the ratio from the steps of a conversion instead, with the switches' charge fitted apart, and finds -0.045 to -0.061% at the nominal corners (doc/model.rst).
 
 6. Other gains and resolutions
 ==============================

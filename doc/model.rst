@@ -45,7 +45,7 @@ The model bench simulates two decks through the run's header and cells (the extr
    * - G, transfer offset
      - benches/model_frontend.sp: two frames of PhiS and Phi_in, at vin = 0.4 V and at zero, through the real phase driver
    * - r, c, step charge
-     - the same deck: frame A goes on through the nine steps of a conversion of 0.4 V (two subtracting, seven adding), and the output at the end of each Phi1 is fitted to A r^k + E by least squares, with one E for each polarity; the misfit is printed and must stay under 1 mV rms
+     - the same deck: frame A goes on through the nine steps of a conversion of 0.4 V (two subtracting, seven adding); frame B cuts Phi_in to half a cycle, and the output at the end of each Phi1 is fitted to A r^k + E by least squares, with one E for each polarity; the misfit is printed and must stay under 1 mV rms
    * - A
      - benches/model_loops.sp: the Phi2 loop of ota_loop, output over input at 1 Hz
    * - comparator offset
@@ -74,28 +74,28 @@ Without mismatch (``make sndr CORNER=...``, one run at each corner, runs/sndr.to
      - Decision noise (uV rms)
    * - tt_1v80_27c
      - 57.49
-     - -0.052
-     - 7.3
+     - -0.051
+     - 7.1
      - 295
    * - ss_1v62_0c
      - 57.83
      - -0.049
-     - 6.9
+     - 6.7
      - 266
    * - ss_1v62_70c
      - 57.32
-     - -0.045
+     - -0.046
      - 6.5
      - 306
    * - ff_1v98_0c
-     - 57.47
-     - -0.061
-     - 8.5
+     - 57.48
+     - -0.060
+     - 8.4
      - 294
    * - ff_1v98_70c
      - 57.00
      - -0.055
-     - 8.3
+     - 8.2
      - 333
 
 With mismatch the five samples of sndr_model give MISMATCH_TEXT. The decision noise, the OTA's thermal noise at the integrator output as the preamplifier passes it, is the largest term after quantization: without it the model gains about 0.6 dB. The stretch row's 59 dB would need it, and the step charges, much smaller.

@@ -257,7 +257,7 @@ def print_parameters(params, loop):
 
 
 def ktc_total(params):
-    """rms of the kT/C events at the last decision, from the model itself"""
+    """rms of the kT/C noise at the first decision, from the model itself"""
     record = np.zeros(20000)
     noisy = model.transfer(model.sample(record, params, np.random.default_rng(NOISE_SEED)), params)
     quiet = model.transfer(model.sample(record, params), params)
@@ -296,7 +296,7 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 
     front_text = run_ngspice(deck_text("Front end of the converter model", BENCHES / "model_frontend.sp",
-                                       header, netlist), folder, "frontend")
+                                       header, netlist, params={"vin_a": VIN_A}), folder, "frontend")
     loop_text = run_ngspice(deck_text("Phi2 loop of the converter model", BENCHES / "model_loops.sp",
                                       header, netlist), folder, "loops")
     front = figures(front_text, FRONTEND_FIGURES, "frontend")
