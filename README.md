@@ -143,7 +143,7 @@ On a fresh machine with the tools of this image (ngspice, xschem, Verilator, Mag
 
 and also `make netlists cosim layout svg layout-png`, the views one by one.
 
-A VIN outside full scale at that gain (±0.8 V / GAIN), a GAIN outside 1 to 8, BITS outside 6 to 10 or an unknown CORNER stops with a clear error before anything runs. With BITS below 10 the code stays MSB-aligned, and make convert and the convert bench give the error in LSBs of the N-bit conversion. `make corners` prints each run's line as it finishes; its run recorded in "damsac runs outside CI" took 20 minutes on 8 cores. `make sndr` runs the model bench of runs/sndr.toml at one corner without mismatch (about 40 CPU seconds) and draws doc/spectrum.png; `make linearity` runs it at thirty seeds of runs/linearity.toml with a 65,536-point ramp (18 CPU minutes, 2.5 minutes on 8 cores) and writes doc/linearity.rst, doc/linearity.csv and doc/linearity.png; `make datasheet` builds doc/datasheet.md from the last `signoff run`.
+A VIN outside full scale at that gain (±0.8 V / GAIN), a GAIN outside 1 to 8, BITS outside 6 to 10 or an unknown CORNER stops with a clear error before anything runs. With BITS below 10 the code stays MSB-aligned, and make convert and the convert bench give the error in LSBs of the N-bit conversion. `make corners` prints each run's line as it finishes; its run recorded in "damsac runs outside CI" took 20 minutes on 8 cores. `make sndr` runs the model bench of runs/sndr.toml at one corner without mismatch (about 30 CPU seconds) and draws doc/spectrum.png; `make linearity` runs it at thirty seeds of runs/linearity.toml with a 65,536-point ramp (2.5 minutes on 8 cores) and writes doc/linearity.rst, doc/linearity.csv and doc/linearity.png; `make datasheet` builds doc/datasheet.md from the last `signoff run`.
 
 ## Sign-off
 
