@@ -98,14 +98,14 @@ Without mismatch (``make sndr CORNER=...``, one run at each corner, runs/sndr.to
      - 8.2
      - 333
 
-With mismatch the five samples of sndr_model give MISMATCH_TEXT. The decision noise, the OTA's thermal noise at the integrator output as the preamplifier passes it, is the largest term after quantization: without it the model gains about 0.6 dB. The stretch row's 59 dB would need it, and the step charges, much smaller.
+With mismatch, the five samples of sndr_model at each corner give 56.17 to 57.72 dB in the CI run, the worst at ff_1v98_70c, sample 1, so sndr_model is met with 0.17 dB to spare. The thirty seeds of ``make linearity`` at tt_1v80_27c give 56.03 dB at the worst. The decision noise, the OTA's thermal noise at the integrator output as the preamplifier passes it, is the largest term after quantization: without it a sample at ff_1v98_70c gained 0.6 dB. The stretch row's 59 dB would need it, and the step charges, much smaller.
 
 The thirty seeds of the longer run are in doc/linearity.rst (``make linearity``).
 
 4. Agreement with the transistors
 ---------------------------------
 
-At each corner and each input of model_agreement the model bench also converts the input on transistors with the extracted core, as the convert bench does, and prints the model's noiseless code less the transistor code. AGREEMENT_TEXT
+At each corner and each input of model_agreement the model bench also converts the input on transistors with the extracted core, as the convert bench does, and prints the model's noiseless code less the transistor code. In the CI run the model's code equals the transistor code at 18 of the 25 points and differs by one code at the others: +1 at -0.70 V, which lies on a code edge, at every corner, and -1 at +10 mV (tt_1v80_27c and ff_1v98_70c) and at +0.75 V (ff_1v98_0c and ff_1v98_70c). model_agreement allows 2 LSB.
 
 5. Planted fault
 ----------------

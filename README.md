@@ -49,14 +49,14 @@ The figures below come from `signoff run` on signoff/damsac.toml and signoff/cor
 | gain2_codes_typ, gain4_codes_typ, gain8_codes_typ (own) | ±3 LSB | -0.18, -1.02, -1.24 LSB | tt_1v80_27c | extracted core | CI run |
 | gain2_codes_slow, gain4_codes_slow, gain8_codes_slow (own) | ±6 LSB | -0.66, -0.90, -1.24 LSB | ss_1v62_70c | extracted core | CI run |
 | core DRC, LVS | 0 errors, match | 0 errors (KLayout deck and Magic's full rules), match for core and bias | | layout | CI run (core.toml) |
-| sndr_model | ≥ 56 dB | MODEL_SNDR | all five corners, 5 mismatch samples each | model, from block simulations of the extracted core | CI run |
-| sndr_stretch | ≥ 59 dB (stretch) | missed, the same figures | | model | CI run |
-| model_agreement | ±2 LSB, five inputs | AGREEMENT | all five corners | model against the extracted core on transistors | CI run |
-| ctrl_bench | 0 failures | CTRL_FAILURES (3,004,573 checks, 5,521 conversions, 6 mid-frame resets) | | RTL in Verilator | CI run |
-| ctrl_reset | 0 unknown outputs | CTRL_UNKNOWN | | RTL in Icarus | CI run |
-| flow_violations | 0 | FLOW_VIOLATIONS (routing DRC, antenna, unrouted nets) | | routed layout | CI run |
-| flow_setup_slow, flow_hold_slow | slack ≥ 0 ns | FLOW_SLOW | ss_100C_1v60 Liberty, 5% derate | routed layout, extracted | CI run |
-| flow_setup_fast, flow_hold_fast | slack ≥ 0 ns | FLOW_FAST | ff_n40C_1v95 Liberty, 5% derate | routed layout, extracted | CI run |
+| sndr_model | ≥ 56 dB | 56.17 to 57.72 dB (worst ff_1v98_70c, sample 1); 57.00 to 57.83 dB without mismatch (`make sndr`, doc/model.rst) | all five corners, 5 mismatch samples each | model, from block simulations of the extracted core | CI run |
+| sndr_stretch | ≥ 59 dB (stretch) | 56.17 to 57.72 dB, missed | all five corners, 5 mismatch samples each | model | CI run |
+| model_agreement | ±2 LSB, five inputs | -1 to +1 LSB; 18 of 25 equal, +1 at -0.70 V (a code edge) at every corner, -1 at +10 mV (tt_1v80_27c, ff_1v98_70c) and at +0.75 V (ff corners) | all five corners | model against the extracted core on transistors | CI run |
+| ctrl_bench | 0 failures | 0 (3,004,573 checks, 5,521 conversions, 6 mid-frame resets) | | RTL in Verilator | CI run |
+| ctrl_reset | 0 unknown outputs | 0 | | RTL in Icarus | CI run |
+| flow_violations | 0 | 0 (routing DRC, antenna, unrouted nets) | | routed layout | CI run |
+| flow_setup_slow, flow_hold_slow | slack ≥ 0 ns | setup 746.37 ns, hold 0.506 ns | ss_100C_1v60 Liberty, 5% derate | routed layout, extracted | CI run |
+| flow_setup_fast, flow_hold_fast | slack ≥ 0 ns | setup 748.92 ns, hold 0.172 ns | ff_n40C_1v95 Liberty, 5% derate | routed layout, extracted | CI run |
 
 Other figures of the same runs: OTA open-loop gain 79.7 to 80.5 dB and GBW 2.40 MHz (ss_1v62_70c) to 4.72 MHz (ff_1v98_0c), core supply 9.3 to 10.2 µA (ota_loop bench, extracted core); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.858 V and 1.990 V (avdd 1.98 V at ff), and the reference share leaves at most 7.6 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 33.4 and 31.7 fF on sump and sumn, and 29.2 and 28.9 fF on outp and outn (`make pex`). The specification's example, `make convert VIN=-0.035 GAIN=8 BITS=10 CORNER=ss_1v62_70c`, gives code 332 against 332.3 on the extracted core (a run of that command at this design).
 
@@ -64,7 +64,7 @@ Before the changes of design review findings 11 and 13, the previous landing's s
 
 The conversion rows judge the first frame after reset. The convert and gain8 benches start from the converter's operating point with reset released at 1 µs, so the first frame already runs on settled bias, common mode and references; the controller marks that frame invalid only because after a real power-up it may not be. Reading it keeps a run to one 45 µs frame. The frame that follows a real power-up is judged by the startup row, which ramps the supplies from 0 V and requires the first valid code (the second frame) to be within 6 LSB, and by gain8's second frame.
 
-CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 21.4 minutes on 8 cores and 145 CPU minutes, of which signoff/damsac.toml took most; its planted faults took 348 s. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 97.1 to 167.2 s (median 113.6 s, 31 nominal runs) and 83.4 to 123.6 s for the 10 mismatch samples (median 97.4 s), gain8 168 to 214 s, startup 202 to 236 s. An earlier CI run of the same design took 17.9 minutes, with convert at a median of 92.9 s, and the run of the final commit, which changed only tools/corners.py and this file, 19.0 minutes. A mismatch sample is no slower in itself: one nominal run and two samples side by side at tt_1v80_27c took 68.5, 68.4 and 67.7 s. Each run's time grows with the number of runs that share the machine, which explains the earlier 162 s for mismatch samples: they ran among a full load of other conversions.
+CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 26.5 minutes on 8 cores: 15.6 minutes for the rows of signoff/damsac.toml, 7.6 minutes for its four planted faults, which signoff runs side by side with two cores each, and under a minute for signoff/core.toml. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 50.6 to 82.3 s (median 68.5 s, 31 nominal runs) and 53.7 to 82.5 s for the 10 mismatch samples (median 65.5 s), gain8 108 to 126 s, startup 96 to 117 s. The transient benches use the KLU solver, 1.6 times faster than ngspice's default with the same codes ("damsac design failures", entry 39); the CI run before that change took 33.7 minutes. A model run takes about 30 s for its block simulations, and 65 s more at a vin of model_agreement for its own conversion on transistors.
 
 Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. The list holds one item found while building: the bias cell draws 2.23 µA besides ibias at tt_1v80_27c against the plan's 2 µA budget (power_blocks bench, extracted bias cell); no row is missed because of it.
 
@@ -180,7 +180,7 @@ Every deck drives the pins through the source impedances and edges of the pin ta
 
 ## Tests
 
-`make test` runs tests/ with pytest: the request checks, N-bit error and output parsing of tools/convert.py (known answers at 6 and 10 bits, a factor of 2, a swapped sign, the bench's own error expression, missing and garbled runs, which must fail), tools/runtimes.py (known times in either order, mismatch runs kept apart, a log without a time, an empty folder) and tools/pexcaps.py (a cut-down extracted netlist in tests/cases/, signs kept, units, a garbled value, a missing net or file). The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/startup_no_bias.patch (the core's nbias tied to avss, aimed at startup), tests/faults/startup_bias_swap.patch (nbias and pbias swapped at the core), and tests/faults/layout_open_via.patch (a via2 left out under the OTA's tail, aimed at LVS of the core). tools/ctrl_bench.py, tools/flow.py and tools/datasheet.py have their own tests (garbled, missing and repeated figures, known reports). tests/test_model.py holds the model's known answers: an ideal 10-bit quantiser of a -1 dBFS sine gives 60.96 dB, half the amplitude 6 dB less, a swapped sign the same SNDR, an incoherent tone and a garbled record fail; at zero error the model gives the hand-computed codes of the codes_typ inputs, a known halving error gives its closed-form DNL at the MSB, and the step fit recovers a known ratio and charges; missing or garbled simulation output fails. Two more planted faults come with this work: tests/faults/ctrl_decision_bit.patch (each decision stored one bit low) aimed at ctrl_bench, and tests/faults/model_c2_small.patch (both C2 units drawn 0.72% small, which LVS passes) aimed at sndr_model. The CI run caught all FAULT_COUNT.
+`make test` runs tests/ with pytest: the request checks, N-bit error and output parsing of tools/convert.py (known answers at 6 and 10 bits, a factor of 2, a swapped sign, the bench's own error expression, missing and garbled runs, which must fail), tools/runtimes.py (known times in either order, mismatch runs kept apart, a log without a time, an empty folder) and tools/pexcaps.py (a cut-down extracted netlist in tests/cases/, signs kept, units, a garbled value, a missing net or file). The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/startup_no_bias.patch (the core's nbias tied to avss, aimed at startup), tests/faults/startup_bias_swap.patch (nbias and pbias swapped at the core), and tests/faults/layout_open_via.patch (a via2 left out under the OTA's tail, aimed at LVS of the core). tools/ctrl_bench.py, tools/flow.py and tools/datasheet.py have their own tests (garbled, missing and repeated figures, known reports). tests/test_model.py holds the model's known answers: an ideal 10-bit quantiser of a -1 dBFS sine gives 60.96 dB, half the amplitude 6 dB less, a swapped sign the same SNDR, an incoherent tone and a garbled record fail; at zero error the model gives the hand-computed codes of the codes_typ inputs, a known halving error gives its closed-form DNL at the MSB, and the step fit recovers a known ratio and charges; missing or garbled simulation output fails. Two more planted faults come with this work: tests/faults/ctrl_decision_bit.patch (each decision stored one bit low) aimed at ctrl_bench, and tests/faults/model_c2_small.patch (both C2 units drawn 0.72% small, which LVS passes) aimed at sndr_model. The CI run caught all five: four in signoff/damsac.toml and the layout fault in signoff/core.toml.
 
 ## Documents
 

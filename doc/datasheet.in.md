@@ -99,7 +99,7 @@ The linearity is recorded from a long model sweep over mismatch seeds (`make lin
 
 ### 5.3 Output spectrum
 
-The spectrum is that of the model for a coherent −1 dBFS tone near 1 kHz (`make sndr`).
+The spectrum is that of the model at tt_1v80_27c without mismatch, for a coherent −1 dBFS tone near 1 kHz (`make sndr CORNER=tt_1v80_27c`).
 
 {{spectrum}}
 
@@ -137,7 +137,7 @@ avdd and dvdd must be at the same level, between 1.62 and 1.98 V. The IP contain
 
 ### 7.4 Clock and reset
 
-clk must run at 400 kHz with a duty cycle of 50%, because the controller acts at both edges and the latch evaluates a half cycle after each step. The benches drive it with 5 ns edges through 100 Ω. rst_n is asynchronous and active low. It must stay low until the supplies, ibias and the references have settled (30 µs after the start of a 10 µs supply ramp in the start-up bench). gain[2:0] and bits[3:0] are static pins. Every bench holds them constant, and a change during a conversion is not verified.
+clk must run at 400 kHz with a duty cycle of 50%, because the controller acts at both edges and the latch evaluates a half cycle after each step. The benches drive it with 5 ns edges through 100 Ω. rst_n is asynchronous and active low. It must stay low until the supplies, ibias and the references have settled (the start-up bench releases it 30.3 µs after the start of a 10 µs supply ramp, clear of any clock edge). gain[2:0] and bits[3:0] are static pins. Every bench holds them constant, and a change during a conversion is not verified.
 
 ### 7.5 The first frame after reset
 
