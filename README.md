@@ -130,7 +130,7 @@ Packages: the project imports only pytest from PyPI and make, g++ and rsync from
 
 On a fresh machine with the tools of this image (ngspice, xschem, Verilator, Magic, netgen, KLayout, signoff and sky130A under PDK_ROOT):
 
-    make test       # builds everything, runs the pytest tests, signoff run on each configuration, CPU times, signoff/pending
+    make test       # builds everything, runs the pytest tests, signoff run on each configuration, CPU times, the datasheet, signoff/pending
     make typ        # converts the five inputs of codes_typ at tt_1v80_27c and prints each code with its error
     make corners    # the codes_corners inputs at every corner, the fixed-seed mismatch run and the phase-driver gaps, as one table
     make convert VIN=-0.035 GAIN=8 BITS=10 CORNER=ss_1v62_70c   # one conversion: code, its N-bit error and the residue before each decision
@@ -147,7 +147,7 @@ A VIN outside full scale at that gain (±0.8 V / GAIN), a GAIN outside 1 to 8, B
 
 ## Sign-off
 
-`signoff` is a tool that this project needs: it is installed with the machine, and the project neither writes nor changes the checks that it makes. signoff/damsac.toml (kind models) holds every locked row of signoff/damsac.limits.toml and the project's own gain rows, and simulates the core and bias cell extracted; signoff/core.toml (kind analog) holds the drawn core's DRC, LVS, extraction and its locked ota_pm row from signoff/core.limits.toml. Both limits files are copies of the locked ones. The last line of each run is the verdict, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints.
+`signoff` is a tool that this project needs: it is installed with the machine, and the project neither writes nor changes the checks that it makes. signoff/damsac.toml (kind models) holds every locked row of signoff/damsac.limits.toml and the project's own gain rows, and simulates the core and bias cell extracted; signoff/core.toml (kind analog) holds the drawn core's DRC, LVS, extraction and its locked ota_pm row from signoff/core.limits.toml. Both limits files are copies of the locked ones. The last line of each run is the verdict, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints. In the CI run both configurations ended in SIGNOFF PASS.
 
 While designing, one bench at one corner runs with
 
