@@ -194,9 +194,3 @@ def convert(vin, params, rng=None):
             state = step(state, decision, params, rng)
 
     return code
-
-
-def ideal_code(vin, params):
-    """Ideal N-bit code centre in 10-bit units, as the conversion rows judge it"""
-    lsb_n = 2 * VREF / 2 ** params.bits / params.gain
-    return 2 ** (FULL_SCALE_BITS - params.bits) * (2 ** (params.bits - 1) + np.asarray(vin) / lsb_n - 0.5)
