@@ -315,23 +315,21 @@ def main():
         print(f"model_code = {model_code}")
         print(f"transistor_code = {circuit_code}")
         print(f"code_delta_lsb = {model_code - circuit_code}")
-    elif ramp is not None:
-        points = int(float(ramp))
-        ramp_vin = np.linspace(-model.VREF, model.VREF, points, endpoint=False)
-        codes = model.convert(ramp_vin, params, np.random.default_rng(NOISE_SEED))
-        result = measure.code_density(codes)
-        np.savez_compressed(folder / "linearity.npz", codes=result["codes"], dnl=result["dnl"], inl=result["inl"])
-        for name in ("inl", "dnl"):
-            print(f"{name}_min_lsb = {np.min(result[name]):.4g}")
-            print(f"{name}_max_lsb = {np.max(result[name]):.4g}")
-        print(f"missing_codes = {result['missing_codes']}")
-        codes, cycles = sndr_record(params)
-        sndr = measure.sndr_db(codes, cycles)
-        print(f"sndr_db = {sndr:.4g}")
-        print(f"enob = {measure.enob(sndr):.4g}")
     else:
+        if ramp is not None:
+            points = int(float(ramp))
+            ramp_vin = np.linspace(-model.VREF, model.VREF, points, endpoint=False)
+            codes = model.convert(ramp_vin, params, np.random.default_rng(NOISE_SEED))
+            result = measure.code_density(codes)
+            np.savez_compressed(folder / "linearity.npz", codes=result["codes"], dnl=result["dnl"], inl=result["inl"])
+            for name in ("inl", "dnl"):
+                print(f"{name}_min_lsb = {np.min(result[name]):.4g}")
+                print(f"{name}_max_lsb = {np.max(result[name]):.4g}")
+            print(f"missing_codes = {result['missing_codes']}")
+
         codes, cycles = sndr_record(params)
-        np.save(folder / "record.npy", codes)
+        if ramp is None:
+            np.save(folder / "record.npy", codes)
         sndr = measure.sndr_db(codes, cycles)
         print(f"sndr_db = {sndr:.4g}")
         print(f"enob = {measure.enob(sndr):.4g}")

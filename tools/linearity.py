@@ -13,9 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import bench  # noqa: E402
+
 COLUMNS = ["seed", "inl_min_lsb", "inl_max_lsb", "dnl_min_lsb", "dnl_max_lsb", "missing_codes",
            "sndr_db", "enob"]
-FIGURE_LINE = re.compile(r"^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)\s*$")
 SEED = re.compile(r"_sample_(\d+)$")
 COMMAND = "make linearity"
 
@@ -29,14 +32,10 @@ def read_run(folder):
     log = folder / "command.log"
     if not log.is_file():
         raise RecordError(f"{log} is missing")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in COLUMNS[1:] if name not in found]
-    if missing:
-        raise RecordError(f"{log} has no value for {', '.join(missing)}")
+    try:
+        found = bench.figures(log.read_text(errors="replace"), COLUMNS[1:], str(log))
+    except bench.BenchError as error:
+        raise RecordError(str(error)) from None
     curves = folder / "linearity.npz"
     if not curves.is_file():
         raise RecordError(f"{curves} is missing")
