@@ -171,3 +171,7 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - The conversion rows and the model bench took about 105 s and 70 s of CPU a run, which put CI near 40 minutes.
      - The default sparse solver.
      - The transient benches (convert, gain8, startup, model_frontend) use KLU, 1.6 times faster with the same codes and residues at tt_1v80_27c. The .noise deck keeps the default solver, which KLU would break.
+   * - 40
+     - With every node saved, a conversion at ff_1v98_70c and vin = +0.2 mV showed the preamplifier's nodes net3 and net4 at 2.32 V, 0.34 V above avdd, for about 0.2 ns as az opens at the end of PhiS. The earlier checks read pre_p and pre_n only.
+     - net3 and net4 (between the storage gate, the first-stage drain and vcm) float in the non-overlap gap between az and conv, and the az switch's gate edge kicks them.
+     - Open, in signoff/pending. No row is affected; the cure (holding the node through the gap, or a smaller switch there) needs the preamplifier's rows rerun.
