@@ -66,7 +66,7 @@ The conversion rows judge the first frame after reset. The convert and gain8 ben
 
 CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 26.5 minutes on 8 cores: 15.6 minutes for the rows of signoff/damsac.toml, 7.6 minutes for its four planted faults, which signoff runs side by side with two cores each, and under a minute for signoff/core.toml. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 50.6 to 82.3 s (median 68.5 s, 31 nominal runs) and 53.7 to 82.5 s for the 10 mismatch samples (median 65.5 s), gain8 108 to 126 s, startup 96 to 117 s. The transient benches use the KLU solver, 1.6 times faster than ngspice's default with the same codes ("damsac design failures", entry 39); the CI run before that change took 33.7 minutes. A later CI run, after changes to documents only, took 25.4 minutes, with the same figures. A model run takes about 30 s for its block simulations, and 65 s more at a vin of model_agreement for its own conversion on transistors.
 
-Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. The list holds one item found while building: the bias cell draws 2.23 µA besides ibias at tt_1v80_27c against the plan's 2 µA budget (power_blocks bench, extracted bias cell); no row is missed because of it.
+Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. The list holds two items found while building, neither of which misses a row: the bias cell draws 2.23 µA besides ibias at tt_1v80_27c against the plan's 2 µA budget (power_blocks bench, extracted bias cell), and the preamplifier's internal nodes net3 and net4 spike to 2.32 V, 0.34 V above avdd, for about 0.2 ns as az opens at ff_1v98_70c (a convert run with every node saved, extracted core; "damsac design failures", entry 40). The stretch rows are printed by every run and are not listed there.
 
 ## Layout
 
