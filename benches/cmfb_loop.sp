@@ -23,9 +23,9 @@ Ribias  avdd      ibias      10meg
 * blocks
 * The loop is broken at vcmfb, a net inside the core, so the core's three
 * cells are placed here one by one, connected as spice/core.spice connects them.
-Xbias   ibias nbias pbias avdd avss bias
-Xota    ginp ginn outp outn vcmfb_ota nbias pbias avdd_ota avss ota
-Xcmfb   outp outn vcm vcmfb nbias avdd_cmfb avss cmfb
+Xbias   ibias pbias avdd avss bias
+Xota    ginp ginn outp outn vcmfb_ota ibias pbias avdd_ota avss ota
+Xcmfb   outp outn vcm vcmfb ibias avdd_cmfb avss cmfb
 Xcaps   x1p x1n x2p x2n y2p y2n sump sumn zp zn ginp ginn vcm avss caparray
 
 * loop break at vcmfb

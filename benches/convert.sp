@@ -5,7 +5,8 @@ One damsac conversion of a DC input from the operating point
 .param vin=0.01 gain=1 bits=10
 .param clk_delay=2.5u rst_release=1u
 .param period=2.5u
-.param t_code={clk_delay+14*period+1u}
+* The code is updated at the rising edge of cycle bits + 4.
+.param t_code={clk_delay+(bits+4)*period+1u}
 
 .include ../spice/damsac.spice
 .include pins.inc
@@ -22,13 +23,15 @@ Rinn    vinn_src vinn 1k
 .control
 set num_threads=1
 .endc
-.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.outp) v(xdut.outn) v(xdut.pre_p) v(xdut.pre_n) v(xdut.x1p) v(xdut.x2p) i(vavdd)
 .tran 5n {t_code+0.2u} 0 10n
 
 * ----------------------------------------------------------------------------
 * Code
 * ----------------------------------------------------------------------------
+.meas tran b11 find v(code11) at={t_code}
+.meas tran b10 find v(code10) at={t_code}
 .meas tran b9 find v(code9) at={t_code}
 .meas tran b8 find v(code8) at={t_code}
 .meas tran b7 find v(code7) at={t_code}
@@ -39,24 +42,29 @@ set num_threads=1
 .meas tran b2 find v(code2) at={t_code}
 .meas tran b1 find v(code1) at={t_code}
 .meas tran b0 find v(code0) at={t_code}
-.meas tran code param='(b9>dvdd/2)*512+(b8>dvdd/2)*256+(b7>dvdd/2)*128+(b6>dvdd/2)*64+(b5>dvdd/2)*32+(b4>dvdd/2)*16+(b3>dvdd/2)*8+(b2>dvdd/2)*4+(b1>dvdd/2)*2+(b0>dvdd/2)'
+.meas tran code param='(b11>dvdd/2)*2048+(b10>dvdd/2)*1024+(b9>dvdd/2)*512+(b8>dvdd/2)*256+(b7>dvdd/2)*128+(b6>dvdd/2)*64+(b5>dvdd/2)*32+(b4>dvdd/2)*16+(b3>dvdd/2)*8+(b2>dvdd/2)*4+(b1>dvdd/2)*2+(b0>dvdd/2)'
 * An N-bit code is MSB-aligned, so it is judged against the N-bit code centre
 * in N-bit LSBs.
-.meas tran error_lsb param='code/pow(2,10-bits)-(pow(2,bits-1)+vin/lsb_n-0.5)'
+.meas tran error_lsb param='code/pow(2,12-bits)-(pow(2,bits-1)+vin/lsb_n-0.5)'
 
 * ----------------------------------------------------------------------------
 * Residue judged by each decision
 * ----------------------------------------------------------------------------
-.meas tran residue1 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+4*period+1.25u-10n}
-.meas tran residue2 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+5*period+1.25u-10n}
-.meas tran residue3 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+6*period+1.25u-10n}
-.meas tran residue4 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+7*period+1.25u-10n}
-.meas tran residue5 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+8*period+1.25u-10n}
-.meas tran residue6 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+9*period+1.25u-10n}
-.meas tran residue7 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+10*period+1.25u-10n}
-.meas tran residue8 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+11*period+1.25u-10n}
-.meas tran residue9 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+12*period+1.25u-10n}
-.meas tran residue10 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+13*period+1.25u-10n}
+* Residue k is read 10 ns before the strobe that ends its cycle, k + 3.
+* Past the last decision the last residue is read again, so every deck
+* prints twelve.
+.meas tran residue1 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(1,bits)+3)*period+1.25u-10n}
+.meas tran residue2 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(2,bits)+3)*period+1.25u-10n}
+.meas tran residue3 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(3,bits)+3)*period+1.25u-10n}
+.meas tran residue4 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(4,bits)+3)*period+1.25u-10n}
+.meas tran residue5 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(5,bits)+3)*period+1.25u-10n}
+.meas tran residue6 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(6,bits)+3)*period+1.25u-10n}
+.meas tran residue7 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(7,bits)+3)*period+1.25u-10n}
+.meas tran residue8 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(8,bits)+3)*period+1.25u-10n}
+.meas tran residue9 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(9,bits)+3)*period+1.25u-10n}
+.meas tran residue10 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(10,bits)+3)*period+1.25u-10n}
+.meas tran residue11 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(11,bits)+3)*period+1.25u-10n}
+.meas tran residue12 find par('v(xdut.outp)-v(xdut.outn)') at={clk_delay+(min(12,bits)+3)*period+1.25u-10n}
 
 * ----------------------------------------------------------------------------
 * Input transfer, just before Cvar is detached at the start of cycle 5
@@ -79,7 +87,7 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 * Analog supply power over the conversion, ibias included
 * ----------------------------------------------------------------------------
-.meas tran iavdd avg i(vavdd) from={clk_delay} to={clk_delay+14*period}
+.meas tran iavdd avg i(vavdd) from={clk_delay} to={clk_delay+(bits+4)*period}
 .meas tran power_uw param='-iavdd*vdd*1e6'
 
 .end

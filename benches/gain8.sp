@@ -22,32 +22,32 @@ Rinn    vinn_src vinn 1k
 .control
 set num_threads=1
 .endc
-.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 .tran 5n {t_high+0.2u} 0 10n
 
 * ----------------------------------------------------------------------------
-* Codes of the two frames
+* Codes of the two frames, 10 bits on code[11:2]
 * ----------------------------------------------------------------------------
-.meas tran l9 find v(code9) at={t_low}
-.meas tran l8 find v(code8) at={t_low}
-.meas tran l7 find v(code7) at={t_low}
-.meas tran l6 find v(code6) at={t_low}
-.meas tran l5 find v(code5) at={t_low}
-.meas tran l4 find v(code4) at={t_low}
-.meas tran l3 find v(code3) at={t_low}
-.meas tran l2 find v(code2) at={t_low}
-.meas tran l1 find v(code1) at={t_low}
-.meas tran l0 find v(code0) at={t_low}
-.meas tran h9 find v(code9) at={t_high}
-.meas tran h8 find v(code8) at={t_high}
-.meas tran h7 find v(code7) at={t_high}
-.meas tran h6 find v(code6) at={t_high}
-.meas tran h5 find v(code5) at={t_high}
-.meas tran h4 find v(code4) at={t_high}
-.meas tran h3 find v(code3) at={t_high}
-.meas tran h2 find v(code2) at={t_high}
-.meas tran h1 find v(code1) at={t_high}
-.meas tran h0 find v(code0) at={t_high}
+.meas tran l9 find v(code11) at={t_low}
+.meas tran l8 find v(code10) at={t_low}
+.meas tran l7 find v(code9) at={t_low}
+.meas tran l6 find v(code8) at={t_low}
+.meas tran l5 find v(code7) at={t_low}
+.meas tran l4 find v(code6) at={t_low}
+.meas tran l3 find v(code5) at={t_low}
+.meas tran l2 find v(code4) at={t_low}
+.meas tran l1 find v(code3) at={t_low}
+.meas tran l0 find v(code2) at={t_low}
+.meas tran h9 find v(code11) at={t_high}
+.meas tran h8 find v(code10) at={t_high}
+.meas tran h7 find v(code9) at={t_high}
+.meas tran h6 find v(code8) at={t_high}
+.meas tran h5 find v(code7) at={t_high}
+.meas tran h4 find v(code6) at={t_high}
+.meas tran h3 find v(code5) at={t_high}
+.meas tran h2 find v(code4) at={t_high}
+.meas tran h1 find v(code3) at={t_high}
+.meas tran h0 find v(code2) at={t_high}
 .meas tran code_low param='(l9>dvdd/2)*512+(l8>dvdd/2)*256+(l7>dvdd/2)*128+(l6>dvdd/2)*64+(l5>dvdd/2)*32+(l4>dvdd/2)*16+(l3>dvdd/2)*8+(l2>dvdd/2)*4+(l1>dvdd/2)*2+(l0>dvdd/2)'
 .meas tran code_high param='(h9>dvdd/2)*512+(h8>dvdd/2)*256+(h7>dvdd/2)*128+(h6>dvdd/2)*64+(h5>dvdd/2)*32+(h4>dvdd/2)*16+(h3>dvdd/2)*8+(h2>dvdd/2)*4+(h1>dvdd/2)*2+(h0>dvdd/2)'
 

@@ -100,13 +100,13 @@ Rc_p2a  c_p2a_src  c_p2a    100
 * ----------------------------------------------------------------------------
 * Front end, as in the converter
 * ----------------------------------------------------------------------------
-Xbias     ibias nbias pbias avdd avss bias
-Xcore     ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n y2p y2n vcm nbias pbias avdd avss core
+Xbias     ibias pbias avdd avss bias
+Xcore     ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n y2p y2n vcm ibias pbias avdd avss core
 Xsampler  vinp vinn vcm sumn sump sl slb conv convb att attb gain2 gain1 gain0 avdd avss sampler
 Xrefsw    vrefp vrefn vcm x1p x1n x2p x2n y2p y2n sump sumn sl slb p1 p1b p2 p2b p2a p2ab p2s p2sb
 +         avdd avss refsw
 Xintsw    ginp ginn sump sumn zp zn outp outn vcm pre preb se seb ug ugb conv convb avdd avss intsw
-Xpreamp   outp outn vcm az azb conv convb pre_p pre_n nbias pbias avdd avss preamp
+Xpreamp   outp outn vcm az azb conv convb pre_p pre_n ibias pbias avdd avss preamp
 Xlatch    pre_p pre_n strb comp avdd avss latch
 XCcomp    comp avss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 Xphase    c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb

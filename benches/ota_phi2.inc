@@ -19,8 +19,8 @@ Iibias  avdd      ibias      1u
 Ribias  avdd      ibias      10meg
 
 * blocks
-Xbias   ibias nbias pbias avdd avss bias
-Xcore   ginp ginn outp outn sump sumn zp_cint zn_cint x1p x1n x2p x2n y2p y2n vcm nbias pbias
+Xbias   ibias pbias avdd avss bias
+Xcore   ginp ginn outp outn sump sumn zp_cint zn_cint x1p x1n x2p x2n y2p y2n vcm ibias pbias
 +       avdd_core avss core
 
 * loop break at the Cint bottom plates

@@ -2,7 +2,7 @@
 * phi2_load.inc   switches and preamplifier around the core in Phi2
 * ----------------------------------------------------------------------------
 * Nets from the deck: ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n
-* y2p y2n vcm nbias pbias avdd avss, and the parameter dvdd.
+* y2p y2n vcm ibias pbias avdd avss, and the parameter dvdd.
 
 * Phi2 phase levels, add polarity
 Vpre    pre     0   0
@@ -34,4 +34,4 @@ Vrefn   vrefn   0   0.5
 Xintsw  ginp ginn sump sumn zp zn outp outn vcm pre preb se seb ug ugb conv convb avdd avss intsw
 Xrefsw  vrefp vrefn vcm x1p x1n x2p x2n y2p y2n sump sumn sl slb p1 p1b p2 p2b p2a p2ab p2s p2sb
 +       avdd avss refsw
-Xpreamp outp outn vcm az azb conv convb pre_p pre_n nbias pbias avdd avss preamp
+Xpreamp outp outn vcm az azb conv convb pre_p pre_n ibias pbias avdd avss preamp

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * pins.inc   board drive of the damsac pins for conversion benches
 * ----------------------------------------------------------------------------
-* Parameters from the deck: vin (differential, V), gain (1 to 8), bits (6 to 10).
+* Parameters from the deck: vin (differential, V), gain (1 to 8), bits (6 to 12).
 
 .param vcm_level=0.9 vref_level=0.8
 .param gcode={gain-1}
@@ -50,4 +50,4 @@ Rrst    rst_src rst_n 100
 * converter
 Xdut    avdd avss dvdd dvss vinp vinn vrefp vrefn vcm ibias clk rst_n
 +       gain2 gain1 gain0 bits3 bits2 bits1 bits0
-+       code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid damsac
++       code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid damsac

@@ -61,7 +61,7 @@ Rrst    rst_src rst_n 100
 
 Xdut    avdd avss dvdd dvss vinp vinn vrefp vrefn vcm ibias clk rst_n
 +       gain2 gain1 gain0 bits3 bits2 bits1 bits0
-+       code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid damsac
++       code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid damsac
 
 * KLU solves this transient 1.6 times faster than the default solver, with
 * the same codes; no .noise runs in this deck, which KLU would break.
@@ -69,7 +69,7 @@ Xdut    avdd avss dvdd dvss vinp vinn vrefp vrefn vcm ibias clk rst_n
 .control
 set num_threads=1
 .endc
-.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
 + v(valid) v(xdut.outp) v(xdut.outn)
 .tran 10n {t_code+0.2u} 0 20n uic
 
@@ -87,16 +87,16 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 .meas tran valid_frame1 max v(valid) from={frame1} to={frame2}
 .meas tran valid_frame2 find v(valid) at={t_code}
-.meas tran b9 find v(code9) at={t_code}
-.meas tran b8 find v(code8) at={t_code}
-.meas tran b7 find v(code7) at={t_code}
-.meas tran b6 find v(code6) at={t_code}
-.meas tran b5 find v(code5) at={t_code}
-.meas tran b4 find v(code4) at={t_code}
-.meas tran b3 find v(code3) at={t_code}
-.meas tran b2 find v(code2) at={t_code}
-.meas tran b1 find v(code1) at={t_code}
-.meas tran b0 find v(code0) at={t_code}
+.meas tran b9 find v(code11) at={t_code}
+.meas tran b8 find v(code10) at={t_code}
+.meas tran b7 find v(code9) at={t_code}
+.meas tran b6 find v(code8) at={t_code}
+.meas tran b5 find v(code7) at={t_code}
+.meas tran b4 find v(code6) at={t_code}
+.meas tran b3 find v(code5) at={t_code}
+.meas tran b2 find v(code4) at={t_code}
+.meas tran b1 find v(code3) at={t_code}
+.meas tran b0 find v(code2) at={t_code}
 .meas tran first_code param='(b9>dvdd/2)*512+(b8>dvdd/2)*256+(b7>dvdd/2)*128+(b6>dvdd/2)*64+(b5>dvdd/2)*32+(b4>dvdd/2)*16+(b3>dvdd/2)*8+(b2>dvdd/2)*4+(b1>dvdd/2)*2+(b0>dvdd/2)'
 .meas tran first_error_lsb param='first_code-(512+vin/lsb-0.5)'
 

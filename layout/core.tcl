@@ -840,14 +840,12 @@ gds write $out_dir/core.gds
 # ----------------------------------------------------------------------------
 # Bias cell
 # ----------------------------------------------------------------------------
-# nMOS row: ibias diode, its copy, nbias diode; pMOS row above: pbias diode
-# and its copy. Every device has the same orientation, and each matched pair
-# stands side by side. Metal2 tracks run along x between the rows, from the
-# bottom: ibias, nbias, pbias.
+# nMOS row: ibias diode and its copy; pMOS row above: pbias diode. The two
+# nMOS stand side by side in one orientation. Metal2 tracks run along x
+# between the rows, from the bottom: ibias, pbias.
 
 array set bias_track {
     ibias  4.0
-    nbias  4.8
     pbias  5.6
 }
 set bias_n_line 0.0
@@ -861,20 +859,18 @@ load bias
 row $bias_n_line bottom {
     mn0  nfet_01v8  2  2  1  0
     mn1  nfet_01v8  2  2  1  0
-    mn2  nfet_01v8  2  2  1  0
 }
 row $bias_p_line top {
     mp1  pfet_01v8  2  2  1  1
-    mp2  pfet_01v8  2  2  1  1
 }
-foreach name {mn0 mn1 mn2 mp1 mp2} { to_rail $name }
+foreach name {mn0 mn1 mp1} { to_rail $name }
 
 # supplies along the ring rails
 set west [lindex [dict get $dev(mn0) ring] 0]
-set east [lindex [dict get $dev(mn2) ring] 2]
+set east [lindex [dict get $dev(mn1) ring] 2]
 wire m1 $west $bias_n_line $east $bias_n_line
 set west_p [lindex [dict get $dev(mp1) ring] 0]
-set east_p [lindex [dict get $dev(mp2) ring] 2]
+set east_p [lindex [dict get $dev(mp1) ring] 2]
 wire m1 $west_p $bias_p_line $east_p $bias_p_line
 
 # ibias: diode and copy gates
@@ -883,29 +879,18 @@ gate_to mn0 0 $bias_track(ibias)
 gate_to mn1 0 $bias_track(ibias)
 wire m2 [expr {$west - 1.0}] $bias_track(ibias) [finger mn1 0] $bias_track(ibias)
 
-# pbias: copy drain up to the pMOS diode and its copy's gate
+# pbias: copy drain up to the pMOS diode
 set x [contact mn1 0]
 set y [dict get $dev(mn1) yg]
 drop $x $y [expr {$y + 0.55}]
 riser $x [expr {$y + 0.55}] $bias_track(pbias)
 diode mp1 [dict get $dev(mp1) yg]
 gate_to mp1 0 $bias_track(pbias)
-gate_to mp2 0 $bias_track(pbias)
-wire m2 [expr {$west - 1.0}] $bias_track(pbias) [finger mp2 0] $bias_track(pbias)
-
-# nbias: pMOS copy drain down to the nMOS diode
-set x [contact mp2 0]
-set y [dict get $dev(mp2) yg]
-drop $x $y [expr {$y - 0.55}]
-riser $x [expr {$y - 0.55}] $bias_track(nbias)
-diode mn2 [dict get $dev(mn2) yg]
-gate_to mn2 0 $bias_track(nbias)
-wire m2 $x $bias_track(nbias) [expr {$east + 1.0}] $bias_track(nbias)
+wire m2 [expr {$west - 1.0}] $bias_track(pbias) [expr {$east + 1.0}] $bias_track(pbias)
 
 # ports
 pin ibias m2 [expr {$west - 0.8}] $bias_track(ibias)
-pin nbias m2 [expr {$east + 0.8}] $bias_track(nbias)
-pin pbias m2 [expr {$west - 0.8}] $bias_track(pbias)
+pin pbias m2 [expr {$east + 0.8}] $bias_track(pbias)
 pin avdd  m1 [expr {$west_p + 1.0}] $bias_p_line
 pin avss  m1 [expr {$west + 1.0}] $bias_n_line
 

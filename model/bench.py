@@ -7,12 +7,14 @@
 Run by signoff once for each corner and mismatch sample, from the project's
 root. It simulates the front end and the Phi2 loop through SIGNOFF_HEADER and
 SIGNOFF_NETLIST, builds the model's parameters from them, and prints the
-model's figures. With SIGNOFF_VIN set it also converts that input on
-transistors and prints the model's noiseless code less the transistor code.
-With SIGNOFF_RAMP_POINTS set it converts a slow ramp and writes the
-linearity record of the sample into its folder.
+model's figures at 10 and 12 bits. With SIGNOFF_VIN set it also converts
+that input on transistors at SIGNOFF_BITS (10 unless set) and prints the
+model's noiseless code less the transistor code. With SIGNOFF_RAMP_POINTS set
+it converts a slow ramp at SIGNOFF_BITS and writes the linearity record of
+the sample into its folder.
 """
 
+import dataclasses
 import json
 import math
 import os
@@ -37,6 +39,7 @@ RECORD_POINTS = 4096
 TONE_DBFS = -1.0
 NOISE_SEED = 20261224
 VIN_A = 0.4
+RECORD_BITS = (10, 12)
 
 MIM_FARAD_PER_UM2 = 2e-15
 
@@ -269,6 +272,7 @@ def ktc_total(params):
 # ----------------------------------------------------------------------------
 
 def sndr_record(params):
+    """Codes of the coherent tone at params.bits, and its cycle count"""
     cycles = measure.coherent_cycles(RECORD_POINTS, SAMPLE_RATE, TONE_HZ)
     amplitude = model.VREF * 10 ** (TONE_DBFS / 20) / params.gain
     vin = measure.tone(RECORD_POINTS, cycles, amplitude)
@@ -276,17 +280,20 @@ def sndr_record(params):
     return codes, cycles
 
 
-def transistor_code(vin, folder, header, netlist):
+def transistor_code(vin, bits, folder, header, netlist):
     """One conversion of vin on transistors, as the convert bench runs it"""
     damsac = (ROOT / "spice" / "damsac.spice").read_text()
     ctrl = (ROOT / "spice" / "ctrl.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "ctrl.spice").write_text(ctrl)
     (folder / "damsac.spice").write_text(damsac)
     deck = deck_text("One damsac conversion for the model's agreement", BENCHES / "convert.sp",
-                     header, netlist, params={"vin": vin, "gain": 1, "bits": 10},
+                     header, netlist, params={"vin": vin, "gain": 1, "bits": bits},
                      replace={"../spice/damsac.spice": folder / "damsac.spice"})
     text = run_ngspice(deck, folder, "convert")
-    return int(round(figures(text, ["code"], "convert")["code"]))
+    code = int(round(figures(text, ["code"], "convert")["code"]))
+
+    # The bench prints code[11:0]; the model aligns to 10 bits up to 10.
+    return code >> (12 - max(bits, model.FULL_SCALE_BITS))
 
 
 def main():
@@ -309,30 +316,39 @@ def main():
 
     vin = os.environ.get("SIGNOFF_VIN")
     ramp = os.environ.get("SIGNOFF_RAMP_POINTS")
+    bits = int(float(os.environ.get("SIGNOFF_BITS", "10")))
+    if bits not in range(6, 13):
+        raise BenchError(f"bits = {bits} is outside 6 to 12")
+    at_bits = dataclasses.replace(params, bits=bits)
     if vin is not None:
-        model_code = int(model.convert(np.array([float(vin)]), params)[0])
-        circuit_code = transistor_code(float(vin), folder, header, netlist)
+        model_code = int(model.convert(np.array([float(vin)]), at_bits)[0])
+        circuit_code = transistor_code(float(vin), bits, folder, header, netlist)
+        lsb_codes = 2 ** (max(bits, model.FULL_SCALE_BITS) - bits)
         print(f"model_code = {model_code}")
         print(f"transistor_code = {circuit_code}")
-        print(f"code_delta_lsb = {model_code - circuit_code}")
+        print(f"code_delta_lsb = {(model_code - circuit_code) / lsb_codes:g}")
     else:
         if ramp is not None:
             points = int(float(ramp))
             ramp_vin = np.linspace(-model.VREF, model.VREF, points, endpoint=False)
-            codes = model.convert(ramp_vin, params, np.random.default_rng(NOISE_SEED))
-            result = measure.code_density(codes)
+            codes = model.convert(ramp_vin, at_bits, np.random.default_rng(NOISE_SEED))
+            codes = codes >> (max(bits, model.FULL_SCALE_BITS) - bits)
+            result = measure.code_density(codes, full_codes=2 ** bits)
             np.savez_compressed(folder / "linearity.npz", codes=result["codes"], dnl=result["dnl"], inl=result["inl"])
             for name in ("inl", "dnl"):
                 print(f"{name}_min_lsb = {np.min(result[name]):.4g}")
                 print(f"{name}_max_lsb = {np.max(result[name]):.4g}")
             print(f"missing_codes = {result['missing_codes']}")
 
-        codes, cycles = sndr_record(params)
-        if ramp is None:
-            np.save(folder / "record.npy", codes)
-        sndr = measure.sndr_db(codes, cycles)
-        print(f"sndr_db = {sndr:.4g}")
-        print(f"enob = {measure.enob(sndr):.4g}")
+        # 10 bits print as sndr_db and enob, 12 bits as sndr12_db and enob12
+        for record_bits in RECORD_BITS:
+            codes, cycles = sndr_record(dataclasses.replace(params, bits=record_bits))
+            suffix = "" if record_bits == model.FULL_SCALE_BITS else str(record_bits)
+            if ramp is None:
+                np.save(folder / f"record{suffix}.npy", codes)
+            sndr = measure.sndr_db(codes, cycles)
+            print(f"sndr{suffix}_db = {sndr:.4g}")
+            print(f"enob{suffix} = {measure.enob(sndr):.4g}")
     return 0
 
 

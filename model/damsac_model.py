@@ -181,14 +181,16 @@ def step(state, decision, params, rng=None):
 # ----------------------------------------------------------------------------
 
 def convert(vin, params, rng=None):
-    """Codes, MSB-aligned to 10 bits, for an array of differential inputs"""
+    """Codes for an array of differential inputs, MSB-aligned to 10 bits, or
+    to the conversion's own bits above 10"""
     vin = np.asarray(vin, dtype=float)
+    width = max(FULL_SCALE_BITS, params.bits)
     state = transfer(sample(vin, params, rng), params)
     code = np.zeros(np.shape(vin), dtype=np.int64)
 
     for k in range(1, params.bits + 1):
         decision = compare(state, params, rng)
-        code += decision.astype(np.int64) << (FULL_SCALE_BITS - k)
+        code += decision.astype(np.int64) << (width - k)
         if k < params.bits:
             state = reset_c2(state, params, rng)
             state = step(state, decision, params, rng)

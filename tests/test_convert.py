@@ -46,9 +46,15 @@ def test_residues_print_in_millivolts_in_order():
     assert lines[1].split()[-2:] == ["-200.000", "mV"]
 
 
-@pytest.mark.parametrize("vin, gain", [(0.09, 8), (-0.1, 8), (0.8, 1), (-0.4, 2)])
-def test_request_inside_full_scale_passes(vin, gain):
-    convert.check_request(vin, gain, 10, "tt_1v80_27c", KNOWN)
+def test_residues_stop_at_the_last_decision():
+    figures = {f"residue{k}": 0.001 * k for k in range(1, 13)}
+    assert len(convert.residue_lines(figures, 6)) == 6
+    assert "decision 12" in convert.residue_lines(figures, 12)[-1]
+
+
+@pytest.mark.parametrize("vin, gain, bits", [(0.09, 8, 10), (-0.1, 8, 6), (0.8, 1, 12), (-0.4, 2, 11)])
+def test_request_inside_full_scale_passes(vin, gain, bits):
+    convert.check_request(vin, gain, bits, "tt_1v80_27c", KNOWN)
 
 
 @pytest.mark.parametrize("vin, gain, bits, corner", [
@@ -58,7 +64,7 @@ def test_request_inside_full_scale_passes(vin, gain):
     (0.0, 9, 10, "tt_1v80_27c"),
     (0.0, 2.5, 10, "tt_1v80_27c"),
     (0.0, 1, 5, "tt_1v80_27c"),
-    (0.0, 1, 11, "tt_1v80_27c"),
+    (0.0, 1, 13, "tt_1v80_27c"),
     (0.0, 1, 10, "nokit_1v80_27c"),
 ])
 def test_request_outside_range_is_refused(vin, gain, bits, corner):
@@ -87,25 +93,29 @@ def test_corners_come_from_the_limits():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("code, vin, gain, bits, error", [
-    (512, 0.01, 1, 6, 0.1),     # 6-bit code 32 for a centre of 31.9
-    (64, -0.70, 1, 6, 0.5),     # code 4 on its lower edge
-    (518, 0.01, 1, 10, 0.1),
-    (767, 0.40, 1, 10, -0.5),
-    (256, -0.05, 8, 6, 0.5),    # x8 scales the LSB, not the code
+    (2048, 0.01, 1, 6, 0.1),    # 6-bit code 32 for a centre of 31.9
+    (256, -0.70, 1, 6, 0.5),    # code 4 on its lower edge
+    (2072, 0.01, 1, 10, 0.1),   # 10-bit code 518 on code[11:2]
+    (3068, 0.40, 1, 10, -0.5),
+    (1024, -0.05, 8, 6, 0.5),   # x8 scales the LSB, not the code
+    (2073, 0.01, 1, 12, -0.1),  # 12-bit centre 2073.1
+    (3071, 0.40, 1, 12, -0.5),  # on the lower edge of 3071
 ])
 def test_error_is_counted_in_lsbs_of_the_conversion(code, vin, gain, bits, error):
     assert convert.error_lsb(code, vin, gain, bits) == pytest.approx(error, abs=1e-9)
 
 
 def test_a_factor_of_two_or_a_swapped_sign_shows():
-    assert convert.error_lsb(512, 0.02, 1, 6) == pytest.approx(-0.3)
-    assert convert.error_lsb(512, -0.01, 1, 6) == pytest.approx(0.9)
+    assert convert.error_lsb(2048, 0.02, 1, 6) == pytest.approx(-0.3)
+    assert convert.error_lsb(2048, -0.01, 1, 6) == pytest.approx(0.9)
+    assert convert.error_lsb(2048, 0.002, 1, 12) == pytest.approx(-4.62)
+    assert convert.error_lsb(2048, -0.002, 1, 12) == pytest.approx(5.62)
 
 
 def test_the_bench_computes_the_same_error():
     deck = (ROOT / "benches/convert.sp").read_text()
     expression = re.search(r"\.meas tran error_lsb param='(.*)'", deck)[1]
-    for code, vin, gain, bits in [(512, 0.01, 1, 6), (518, 0.01, 1, 10), (300, -0.03, 4, 8)]:
+    for code, vin, gain, bits in [(2048, 0.01, 1, 6), (2072, 0.01, 1, 10), (1200, -0.03, 4, 8), (2073, 0.01, 1, 12)]:
         names = {"code": code, "vin": vin, "bits": bits, "pow": pow, "lsb_n": 1.6 / 2 ** bits / gain}
         bench = eval(expression.replace("^", "**"), {"__builtins__": {}}, names)
         assert bench == pytest.approx(convert.error_lsb(code, vin, gain, bits))

@@ -104,6 +104,24 @@ def test_fewer_bits_are_msb_aligned():
     assert list(codes) == [512, 176]
 
 
+def test_twelve_bits_match_a_12_bit_quantiser():
+    lsb = 1.6 / 4096
+    vin = np.linspace(-0.79, 0.79, 5001)
+    vin = vin[np.abs(vin / lsb - np.round(vin / lsb)) > 1e-6]
+    ideal = np.clip(np.floor(vin / lsb + 2048), 0, 4095).astype(int)
+    assert np.array_equal(model.convert(vin, model.Parameters(bits=12)), ideal)
+    # 0.01 V is 25.6 12-bit LSBs above the centre, a quarter code above 10-bit 518
+    assert model.convert(np.array([0.01]), model.Parameters(bits=12))[0] == 2073
+
+
+def test_ideal_12_bit_model_at_minus_1_dbfs():
+    vin = measure.tone(POINTS, CYCLES, 0.8 * 10 ** (-1 / 20))
+    codes = model.convert(vin, model.Parameters(bits=12))
+    assert measure.sndr_db(codes, CYCLES) == pytest.approx(73.0, abs=0.4)
+    # two bits fewer cost 12 dB
+    assert measure.sndr_db(model.convert(vin, model.Parameters()), CYCLES) == pytest.approx(60.96, abs=0.3)
+
+
 def test_gain_error_moves_codes():
     vin = np.array([0.4008])
     assert model.convert(vin, model.Parameters(cvar_cint=1.01))[0] == 771

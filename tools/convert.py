@@ -19,8 +19,11 @@ CONFIG = "signoff/damsac.toml"
 LIMITS = Path("signoff/damsac.limits.toml")
 TYPICAL = "tt_1v80_27c"
 FULL_SCALE = 0.8
-RESIDUES = 10
+RESIDUES = 12
+CODE_BITS = 12
 FULL_BITS = 10
+TWELVE_BITS = 12
+BITS_RANGE = (6, 12)
 
 
 class ConvertError(Exception):
@@ -58,8 +61,8 @@ def check_request(vin, gain, bits, corner, known):
     """Refuse a request outside the converter's range before anything runs."""
     if gain != int(gain) or not 1 <= gain <= 8:
         raise ConvertError(f"GAIN={gain:g} is outside 1 to 8")
-    if bits != int(bits) or not 6 <= bits <= 10:
-        raise ConvertError(f"BITS={bits:g} is outside 6 to 10")
+    if bits != int(bits) or not BITS_RANGE[0] <= bits <= BITS_RANGE[1]:
+        raise ConvertError(f"BITS={bits:g} is outside {BITS_RANGE[0]} to {BITS_RANGE[1]}")
     if abs(vin) > FULL_SCALE / gain:
         raise ConvertError(f"VIN={vin:g} V is outside full scale at gain x{int(gain)} (+-{FULL_SCALE / gain:g} V)")
     if corner not in known:
@@ -77,8 +80,8 @@ def code_centre(vin, gain, bits):
 
 
 def error_lsb(code, vin, gain, bits):
-    """Error of an MSB-aligned 10-bit output code, in LSBs of the N-bit conversion."""
-    return code / 2 ** (FULL_BITS - bits) - code_centre(vin, gain, bits)
+    """Error of an MSB-aligned 12-bit output code, in LSBs of the N-bit conversion."""
+    return code / 2 ** (CODE_BITS - bits) - code_centre(vin, gain, bits)
 
 
 # ----------------------------------------------------------------------------
@@ -123,8 +126,8 @@ def parse_runs(text):
     return runs
 
 
-def residue_lines(figures):
-    found = [(k, figures[f"residue{k}"]) for k in range(1, RESIDUES + 1) if f"residue{k}" in figures]
+def residue_lines(figures, bits=RESIDUES):
+    found = [(k, figures[f"residue{k}"]) for k in range(1, bits + 1) if f"residue{k}" in figures]
     return [f"  residue before decision {k:2d}: {value * 1e3:9.3f} mV" for k, value in found]
 
 
@@ -154,12 +157,16 @@ def main(argv=None):
     try:
         if args.mode == "typ":
             inputs = typical_inputs()
-            runs = parse_runs(simulate(TYPICAL, {"vin": inputs, "gain": [1], "bits": [FULL_BITS]}))
-            print(f"{'vin (V)':>10} {'code':>6} {'error (LSB)':>12}   at {TYPICAL}, {netlist_kind()}")
-            for vin in inputs:
-                if vin not in runs:
-                    raise ConvertError(f"no run at vin={vin}")
-                print(f"{vin:10.4f} {runs[vin]['code']:6.0f} {runs[vin]['error_lsb']:12.2f}")
+            for bits in (FULL_BITS, TWELVE_BITS):
+                runs = parse_runs(simulate(TYPICAL, {"vin": inputs, "gain": [1], "bits": [bits]}))
+                print(f"{bits} bits at {TYPICAL}, {netlist_kind()}")
+                print(f"{'vin (V)':>10} {'code':>6} {'error (LSB)':>12}")
+                for vin in inputs:
+                    if vin not in runs:
+                        raise ConvertError(f"no run at vin={vin}")
+                    code = runs[vin]["code"] / 2 ** (CODE_BITS - bits)
+                    print(f"{vin:10.4f} {code:6.0f} {runs[vin]['error_lsb']:12.2f}")
+                print()
             return 0
         check_request(args.vin, args.gain, args.bits, args.corner, corners())
         runs = parse_runs(simulate(args.corner, {"vin": [args.vin], "gain": [args.gain], "bits": [args.bits]}))
@@ -168,9 +175,9 @@ def main(argv=None):
         code = figures["code"]
         error = error_lsb(code, args.vin, args.gain, bits)
         print(f"vin {args.vin:g} V, gain x{args.gain:g}, {bits} bits, {args.corner}, {netlist_kind()}")
-        print(f"  code {code:.0f} ({code / 2 ** (FULL_BITS - bits):.0f} of {2 ** bits}), "
+        print(f"  code[11:0] {code:.0f} ({code / 2 ** (CODE_BITS - bits):.0f} of {2 ** bits}), "
               f"error {error:.2f} LSB of {bits} bits (bench {figures['error_lsb']:.2f})")
-        print("\n".join(residue_lines(figures)))
+        print("\n".join(residue_lines(figures, bits)))
         return 0
     except ConvertError as error:
         print(f"convert: {error}", file=sys.stderr)

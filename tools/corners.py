@@ -65,7 +65,8 @@ def jobs_list(corners, inputs, mismatch_corner):
     # The mismatch run goes first, since it is the longest job.
     plain = {"gain": 1, "bits": convert.FULL_BITS}
     jobs = [("convert", mismatch_corner, convert.row("offset_mismatch")["samples"], {"vin": 0.0, **plain})]
-    jobs += [("convert", corner, 0, {"vin": vin, **plain}) for corner in corners for vin in inputs]
+    for bits in (convert.FULL_BITS, convert.TWELVE_BITS):
+        jobs += [("convert", corner, 0, {"vin": vin, "gain": 1, "bits": bits}) for corner in corners for vin in inputs]
     jobs += [("phasedrv_check", corner, 0, {}) for corner in corners]
     return jobs
 
@@ -96,18 +97,22 @@ def job_key(job):
 # Table
 # ----------------------------------------------------------------------------
 
-def table(jobs, results, limit):
-    lines = ["", f"Conversions at every corner (convert bench, {convert.netlist_kind()})", ""]
-    lines.append(f"{'corner':<14} {'vin (V)':>9} {'code':>6} {'error (LSB)':>12}")
-    worst = 0.0
-    for job in jobs:
-        bench, corner, samples, at = job
-        if bench != "convert" or samples:
-            continue
-        (label, figures), = results[job_key(job)]
-        worst = max(worst, abs(figures["error_lsb"]))
-        lines.append(f"{corner:<14} {at['vin']:9.4f} {figures['code']:6.0f} {figures['error_lsb']:12.2f}")
-    lines.append(f"worst |error| {worst:.2f} LSB against {limit:g} LSB: {'met' if worst <= limit else 'MISSED'}")
+def table(jobs, results, limits):
+    lines = []
+    for bits, limit in limits.items():
+        lines += ["", f"Conversions at {bits} bits at every corner (convert bench, {convert.netlist_kind()})", ""]
+        lines.append(f"{'corner':<14} {'vin (V)':>9} {'code':>6} {'error (LSB)':>12}")
+        worst = 0.0
+        for job in jobs:
+            bench, corner, samples, at = job
+            if bench != "convert" or samples or at["bits"] != bits:
+                continue
+            (label, figures), = results[job_key(job)]
+            worst = max(worst, abs(figures["error_lsb"]))
+            code = figures["code"] / 2 ** (convert.CODE_BITS - bits)
+            lines.append(f"{corner:<14} {at['vin']:9.4f} {code:6.0f} {figures['error_lsb']:12.2f}")
+        lines.append(f"worst |error| {worst:.2f} LSB of {bits} bits against {limit:g} LSB: "
+                     f"{'met' if worst <= limit else 'MISSED'}")
 
     lines += ["", f"Fixed-seed mismatch run at vin = 0 (convert bench, {convert.netlist_kind()})", ""]
     lines.append(f"{'run':<40} {'code':>6} {'error (LSB)':>12}")
@@ -116,7 +121,8 @@ def table(jobs, results, limit):
             errors = []
             for label, figures in results[job_key(job)]:
                 errors.append(figures["error_lsb"])
-                lines.append(f"{label:<40} {figures['code']:6.0f} {figures['error_lsb']:12.2f}")
+                code = figures["code"] / 2 ** (convert.CODE_BITS - convert.FULL_BITS)
+                lines.append(f"{label:<40} {code:6.0f} {figures['error_lsb']:12.2f}")
             mismatch_limit = convert.row("offset_mismatch")["max"]
             worst = max(abs(error) for error in errors)
             lines.append(f"mean {statistics.mean(errors):.2f} LSB, sigma {statistics.pstdev(errors):.2f} LSB, "
@@ -143,7 +149,9 @@ def main(argv=None):
         jobs = jobs_list(convert.corners(), spec["at"]["vin"], convert.TYPICAL)
         print(f"{len(jobs)} runs on {args.jobs} cores", flush=True)
         results = run_all(jobs, args.jobs)
-        print("\n".join(table(jobs, results, spec["max"])))
+        limits = {convert.FULL_BITS: spec["max"],
+                  convert.TWELVE_BITS: convert.row("codes12_corners", convert.CONFIG)["max"]}
+        print("\n".join(table(jobs, results, limits)))
     except convert.ConvertError as error:
         print(f"corners: {error}", file=sys.stderr)
         return 2

@@ -8,7 +8,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-bias.sym   symbol of the bias mirrors
+bias.sym   symbol of the bias cell
 ------------------------------------------------------------} -100 -160 0 0 0.2 0.2 {hide=true}
 L 4 -80 -60 80 -60 {}
 L 4 80 -60 80 60 {}
@@ -17,9 +17,6 @@ L 4 -80 60 -80 -60 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ibias dir=in}
 L 7 -100 0 -80 0 {}
 T {ibias} -75 -6 0 0 0.2 0.2 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=nbias dir=out}
-L 7 80 -20 100 -20 {}
-T {nbias} 75 -26 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=pbias dir=out}
 L 7 80 20 100 20 {}
 T {pbias} 75 14 0 1 0.2 0.2 {}
