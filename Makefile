@@ -18,7 +18,7 @@ CORNER ?= tt_1v80_27c
 export TMPDIR := /tmp
 
 .PHONY: all build netlists svg typ convert test pytest signoff runtimes pending \
-        corners pex ctrl flow sndr linearity datasheet clean
+        corners pex ctrl flow sndr linearity yield supply datasheet clean
 
 all: build
 
@@ -122,10 +122,25 @@ sndr: build
 	signoff sim runs/sndr.toml model --corner $(CORNER) --out $(BUILD)/signoff/sndr
 	$(PYTHON) tools/spectrum.py $(BUILD)/signoff/sndr/spec/model/$(CORNER) --corner $(CORNER)
 
-# Thirty mismatch seeds at tt_1v80_27c, each a ramp and an SNDR record
+# Thirty mismatch seeds at tt_1v80_27c, each a ramp and an SNDR record, at
+# BITS = 10 or 12; the 12-bit ramp has four times the points.
+RAMP_POINTS = $(if $(filter 12,$(BITS)),262144,65536)
+
 linearity: build
-	signoff sim runs/linearity.toml model --corner tt_1v80_27c --samples 30 --out $(BUILD)/signoff/linearity
-	$(PYTHON) tools/linearity.py $(BUILD)/signoff/linearity/spec/model --corner tt_1v80_27c
+	@case "$(BITS)" in 10|12) ;; *) echo "linearity: BITS=$(BITS) must be 10 or 12" >&2; exit 2;; esac
+	signoff sim runs/linearity.toml model --corner tt_1v80_27c --samples 30 --at bits=$(BITS) \
+	    --at ramp_points=$(RAMP_POINTS) --out $(BUILD)/signoff/linearity$(BITS)
+	$(PYTHON) tools/linearity.py $(BUILD)/signoff/linearity$(BITS)/spec/model --corner tt_1v80_27c --bits $(BITS)
+
+# Thirty mismatch samples of a draw of their own (seed 11) at every corner
+yield: build
+	signoff sim runs/yield.toml model --samples 30 --seed 11 --out $(BUILD)/signoff/yield
+	$(PYTHON) tools/yield.py $(BUILD)/signoff/yield/spec/model
+
+# The avdd current over one conversion at tt_1v80_27c and ff_1v98_70c
+supply: build
+	signoff sim $(CONFIG) supply_current --corner tt_1v80_27c,ff_1v98_70c --out $(BUILD)/signoff/supply
+	$(PYTHON) tools/supply_plot.py $(BUILD)/signoff/supply/spec/supply_current
 
 clean:
 	rm -rf $(BUILD)

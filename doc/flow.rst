@@ -65,7 +65,7 @@ The clock is 2500 ns (400 kHz). Every timing check carries a derate of 0.95 on e
      - falling
      - 200
      - 0
-   * - code[9:0], valid
+   * - code[11:0], valid
      - rising
      - 500
      - 0
@@ -102,7 +102,7 @@ Both timing sessions read the committed SDC with its derates and propagate the c
 4. Results
 ==========
 
-The results below come from a run of ``make flow`` at this design, on the routed layout with extracted parasitics. ``signoff sim signoff/damsac.toml flow --corner tt_1v80_27c`` gave the same figures. The flow's own final report, which loads both corners in one session with the platform's nominal RC rules, gave 746.39 ns setup and 0.171 ns hold slack.
+The results below come from a run of ``signoff sim signoff/damsac.toml flow`` at this design (the controller at 6 to 12 bits), on the routed layout with extracted parasitics. A run of ``tools/flow.py`` in an empty folder, as ``make flow`` runs it, gave the same figures. The flow's own final report, which loads both corners in one session with the platform's nominal RC rules, gave 747.29 ns setup and 0.18 ns hold slack.
 
 .. list-table::
    :header-rows: 1
@@ -115,20 +115,20 @@ The results below come from a run of ``make flow`` at this design, on the routed
      - 0 (0, 0, 0)
    * - setup_slack_slow_ns
      - 0 or more
-     - 746.37
+     - 747.28
    * - hold_slack_slow_ns
      - 0 or more
-     - 0.506
+     - 0.475
    * - setup_slack_fast_ns
      - 0 or more
-     - 748.92
+     - 749.08
    * - hold_slack_fast_ns
      - 0 or more
-     - 0.172
+     - 0.181
 
-The worst setup paths run from the inputs to the falling-edge flip-flops, where the 500 ns port budget leaves about 750 ns of the half cycle. At both corners the worst hold check is the removal check of rst_n at the rising-edge flip-flops. Its minimum delay is 0 ns, and hold repair has put a delay cell (sky130_fd_sc_hd__dlygate4sd3_1) in its path.
+At both corners the worst setup paths run from the rising-edge phase flip-flops to the phase outputs (phi_1, pre, phi_s), checked at the falling edge that follows, where the 500 ns output budget leaves about 747 ns of the half cycle. The recovery checks of rst_n at the falling-edge flip-flops follow within 1.3 ns. At both corners the worst hold check is the removal check of rst_n at the rising-edge flip-flops. Its minimum delay is 0 ns, and hold repair has put a delay cell (sky130_fd_sc_hd__dlygate4sd3_1) in its path.
 
-The same run placed the cells listed below in a die of 77.4 by 77.4 um (5995 um²). The standard cells take 2829 um², 51 % of the core, and 487 fill cells complete the rows.
+The same run placed the cells listed below in a die of 88.2 by 88.2 um (7781 um²). The standard cells take 3695 um², 51 % of the core, and 645 fill cells complete the rows. The 12-bit mode added ten flip-flops to the 10-bit controller: a fifth counter bit, two decision and two code bits, and the four registered bits pins with the changed and settling flags in place of the first-frame flag.
 
 .. list-table::
    :header-rows: 1
@@ -136,21 +136,21 @@ The same run placed the cells listed below in a die of 77.4 by 77.4 um (5995 um�
    * - Cell class
      - Count
    * - Flip-flops
-     - 48
+     - 58
    * - Multi-input logic
-     - 134
+     - 178
    * - Inverters
-     - 12
-   * - Timing repair buffers
-     - 35
-   * - Clock buffers and inverters
      - 8
+   * - Timing repair buffers
+     - 42
+   * - Clock buffers and inverters
+     - 16
    * - Tap cells
-     - 72
+     - 99
    * - Total
-     - 309
+     - 401
 
-Two runs of ``make flow`` took 111 and 120 s of wall time and 149 and 164 s of CPU time on two cores, and gave the same figures.
+The two runs took 128 and 118 s of wall time and 171 and 157 s of CPU time on two cores.
 
 5. Not checked
 ==============

@@ -9,14 +9,14 @@ module damsac_ctrl_reset_tb;
   localparam real PERIOD = 2.0 * HALF;
   localparam real SAMPLE = 50.0;
 
-  logic       clk;
-  logic       rst_n;
-  logic       comp;
-  logic [3:0] bits;
-  logic       pre, phi_s, az, ug, attach, conv, phi_1, phi_2, phi_2a, phi_2s, strobe;
-  logic [9:0] code;
-  logic       valid;
-  logic [21:0] outputs;
+  logic        clk;
+  logic        rst_n;
+  logic        comp;
+  logic [3:0]  bits;
+  logic        pre, phi_s, az, ug, attach, conv, phi_1, phi_2, phi_2a, phi_2s, strobe;
+  logic [11:0] code;
+  logic        valid;
+  logic [23:0] outputs;
 
   damsac_ctrl dut (.*);
 
@@ -30,17 +30,17 @@ module damsac_ctrl_reset_tb;
 
   function automatic string output_name(int index);
     case (index)
-      21:      return "pre";
-      20:      return "phi_s";
-      19:      return "az";
-      18:      return "ug";
-      17:      return "attach";
-      16:      return "conv";
-      15:      return "phi_1";
-      14:      return "phi_2";
-      13:      return "phi_2a";
-      12:      return "phi_2s";
-      11:      return "strobe";
+      23:      return "pre";
+      22:      return "phi_s";
+      21:      return "az";
+      20:      return "ug";
+      19:      return "attach";
+      18:      return "conv";
+      17:      return "phi_1";
+      16:      return "phi_2";
+      15:      return "phi_2a";
+      14:      return "phi_2s";
+      13:      return "strobe";
       0:       return "valid";
       default: return $sformatf("code[%0d]", index - 1);
     endcase
@@ -51,7 +51,7 @@ module damsac_ctrl_reset_tb;
   // ==========================================================================
   // Judged every 50 ns from 1 ns after rst_n first falls to the end. Each
   // output that is ever X or Z counts once.
-  logic [21:0] unknown;
+  logic [23:0] unknown;
   logic        judging;
   int          samples;
   int          valid_pulses;
@@ -68,7 +68,7 @@ module damsac_ctrl_reset_tb;
       #(SAMPLE);
       if (judging) begin
         samples++;
-        for (int i = 21; i >= 0; i--)
+        for (int i = 23; i >= 0; i--)
           if ($isunknown(outputs[i]) && !unknown[i]) begin
             unknown[i] = 1'b1;
             $display("UNKNOWN %s is %b at %.3f us, rst_n %b", output_name(i), outputs[i],
@@ -99,7 +99,7 @@ module damsac_ctrl_reset_tb;
   // rst_n is X while the supply ramps, then low. bits is X in reset and is
   // driven at release, as a static pin would be by then. Each release falls
   // 300 ns into a low half, away from both clock edges.
-  task automatic hold_reset(int cycles);
+  task automatic hold_reset(int cycles, logic [3:0] width);
     rst_n      = 1'b0;
     comp       = 1'bx;
     bits       = 4'bx;
@@ -108,7 +108,7 @@ module damsac_ctrl_reset_tb;
     @(negedge clk);
     #300;
     rst_n      = 1'b1;
-    bits       = 4'd10;
+    bits       = width;
     comp_known = 1'b1;
   endtask
 
@@ -123,12 +123,12 @@ module damsac_ctrl_reset_tb;
     rst_n = 1'b0;
     #1;
     judging = 1'b1;
-    hold_reset(6);
+    hold_reset(6, 4'd12);
 
-    // Two frames, then a reset in the seventh cycle of the third
-    repeat (2 * 16 + 7) @(posedge clk);
+    // Two frames of 17 cycles, then a reset in the seventh cycle of the third
+    repeat (2 * 17 + 7) @(posedge clk);
     #(HALF / 2.0);
-    hold_reset(3);
+    hold_reset(3, 4'd10);
 
     // Two more frames and the valid of the second
     repeat (2 * 16 + 2) @(posedge clk);

@@ -12,31 +12,35 @@ sys.path.insert(0, str(ROOT / "tools"))
 import ctrl_bench  # noqa: E402
 
 PASSED = """\
-checks = 3004574
-conversions = 5521
-resets = 6
+checks = 8447774
+conversions = 15191
+invalid_frames = 1162
+pin_events = 399
+resets = 8
 failures = 0
-- tb/damsac_ctrl_tb.sv:397: Verilog $finish
+- tb/damsac_ctrl_tb.sv:584: Verilog $finish
 - S i m u l a t i o n   R e p o r t: Verilator 5.046 2026-02-28
-- Verilator: $finish at 221ms; walltime 1.481 s; speed 149.223 ms/s
+- Verilator: $finish at 620ms; walltime 3.598 s; speed 172.874 ms/s
 """
 
 FAILED = """\
-FAIL 164.3750 us, frame 4 cycle 14 H, 10 bits: code 000 for vin -0.797656 V at gain 1, ideal 001
+FAIL 164.3750 us, frame 4 cycle 14 H, 10 bits: code 000 for vin -0.7976563 V at gain 1, ideal 004
 FAIL 21.8750 us, frame 1 cycle 5 H, 10 bits: phi_2s is 1, the timing table has 0
-FAIL 44.3750 us, frame 1 cycle 14 H, 10 bits: valid is 1, expected 0
-checks = 3004574
-conversions = 5521
-resets = 6
+FAIL 41161.8750 us, frame 1029 cycle 13 H, 9 bits: valid is 1, expected 0
+checks = 8447774
+conversions = 15191
+invalid_frames = 1162
+pin_events = 399
+resets = 8
 failures = 3
 """
 
 RESET = """\
 UNKNOWN valid is x at 51.300 us, rst_n 1
-samples = 4122
-valid_pulses = 4
+samples = 4222
+valid_pulses = 2
 unknown_outputs = 1
-tb/damsac_ctrl_reset_tb.sv:140: $finish called at 206250000 (1ps)
+tb/damsac_ctrl_reset_tb.sv:140: $finish called at 211250000 (1ps)
 """
 
 
@@ -65,8 +69,8 @@ def test_reset_test_reads_its_count():
     PASSED.replace("failures = 0", "failures = -1"),
     PASSED.replace("failures = 0", "failures = 1.5"),
     PASSED.replace("failures = 0", "failures = nan"),
-    PASSED.replace("failures = 0\n", "failures = 0\nconversions = 5521\n"),
-    PASSED.replace("checks = 3004574", "failures = 0"),
+    PASSED.replace("failures = 0\n", "failures = 0\nconversions = 15191\n"),
+    PASSED.replace("checks = 8447774", "failures = 0"),
     PASSED.replace("failures = 0", "failure = 0"),
 ])
 def test_garbled_or_missing_figure_is_refused(text):
