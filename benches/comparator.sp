@@ -1,8 +1,8 @@
-Comparator preamplifier and latch: kickback, decision time and memory
+Comparator preamp and latch: kickback, decision time, memory and node swing
 * ----------------------------------------------------------------------------
 * comparator.sp   preamp and latch transient with 1 mV decisions
 * ----------------------------------------------------------------------------
-.param big=0.4 small=1m edge=1n
+.param big=0.4 small=1m edge=1n cedge=1n
 .param half=1.25u t1=1u t2={t1+2*half} t3={t1+4*half} t4={t1+6*half}
 .param t5={t1+8*half+0.6u} t_end={t1+10*half+0.3u}
 .csparam supply={vdd}
@@ -15,6 +15,9 @@ Comparator preamplifier and latch: kickback, decision time and memory
 Vavdd   avdd_in  0        {vdd}
 Ravdd   avdd_in  avdd     1
 Ravss   avss     0        1
+Vdvdd   dvdd_in  0        {dvdd}
+Rdvdd   dvdd_in  dvdd     1
+Rdvss   dvss     0        1
 
 * bias and vcm
 Iibias  avdd     ibias    1u
@@ -24,20 +27,16 @@ Rvcm    vcm_in   vcm      100
 XCvcm   vcm      avss     sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1 m=1
 
 * ----------------------------------------------------------------------------
-* Phases
+* Phases, through the phase driver as in the converter
 * ----------------------------------------------------------------------------
-* az until t1, conv 10 ns later, strobe high in the second half of each
-* 2.5 us cycle from then on
-Vaz     az_src     0  pwl(0 {dvdd} {t1} {dvdd} {t1+edge} 0)
-Raz     az_src     az      100
-Vazb    azb_src    0  pwl(0 0 {t1} 0 {t1+edge} {dvdd})
-Razb    azb_src    azb     100
-Vconv   conv_src   0  pwl(0 0 {t1+10n} 0 {t1+10n+edge} {dvdd})
-Rconv   conv_src   conv    100
-Vconvb  convb_src  0  pwl(0 {dvdd} {t1+10n} {dvdd} {t1+10n+edge} 0)
-Rconvb  convb_src  convb   100
-Vstrobe strobe_src 0  pulse(0 {dvdd} {t1+half} {edge} {edge} {half-edge} {2*half} 5)
-Rstrobe strobe_src strobe  100
+* The controller drops c_az and raises c_conv on the same clock edge, t1, the
+* end of PhiS; its output bridges give 1 ns edges. The phase driver opens az
+* at once and closes conv after its two delay stages, the non-overlap gap in
+* which az opens. The strobe is high in the second half of each 2.5 us cycle
+* from then on. The other phase inputs stay low.
+Vcaz    c_az     0  pwl(0 {dvdd} {t1} {dvdd} {t1+cedge} 0)
+Vcconv  c_conv   0  pwl(0 0 {t1} 0 {t1+cedge} {dvdd})
+Vcstrb  c_strb   0  pulse(0 {dvdd} {t1+half} {cedge} {cedge} {half-cedge} {2*half} 5)
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -68,18 +67,46 @@ Blatn   lat_n 0 v=v(rest)-v(ldiff)/2
 * ----------------------------------------------------------------------------
 * Blocks as in the converter
 * ----------------------------------------------------------------------------
-Xbias   ibias nbias pbias avdd avss bias
-Xpre    inp inn vcm az azb conv convb pre_p pre_n nbias pbias avdd avss preamp
-Xlatch  pre_p pre_n strobe comp avdd avss latch
-XCcomp  comp avss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
+* The comparator with its phase driver, instance names as in damsac, so that
+* its nodes read as in a conversion: v(xdut.xpreamp.net3).
+.subckt cmpdut inp inn vcm nbias pbias c_az c_conv c_strb pre_p pre_n strb comp az
++       avdd avss dvdd dvss
+Xphase  dvss dvss c_az dvss dvss c_conv dvss dvss dvss dvss c_strb
++       pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb
++       dvdd dvss phasedrv
+Xpreamp inp inn vcm az azb conv convb pre_p pre_n nbias pbias avdd avss preamp
+Xlatch  pre_p pre_n strb comp avdd avss latch
+* conv and convb also drive the sampler's 16 and the integrator switches' 2
+* vcm and feedback switches in the converter; their gates load them here
+XMLn    vcm conv vcm avss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=18
+XMLp    vcm convb vcm avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 m=18
+.ends cmpdut
+
+* comp drives the controller's input bridge, which loads it with nothing, so
+* comp and comp_alone are left unloaded here too: the lightest load gives the
+* latch's output stack its largest swing.
+Xbias   ibias pbias avdd avss bias
+Xdut    inp inn vcm ibias pbias c_az c_conv c_strb pre_p pre_n strobe comp az
++       avdd avss dvdd dvss cmpdut
 Xalone  lat_p lat_n strobe comp_alone avdd avss latch
-XCalone comp_alone avss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 
 .option reltol=1e-4 method=gear
 .control
 set num_threads=1
-save v(pre_p) v(pre_n) v(strobe) v(comp) v(comp_alone)
-tran 0.2n $&t_end
+* every node of the preamplifier and the latch: the internal nets of
+* build/xschem/preamp.spice and latch.spice and the outputs they drive
+set pnodes = ( gate_p gate_n mid_p mid_n net1 net2 net3 net4 net5 net6 net7 net8 net9 net10 net11 net12 net13 net14 net15 net16 net17 )
+set lnodes = ( strobe_b latch_p latch_n comp_b net1 net2 net3 net4 net5 net6 net7 )
+save v(pre_p) v(pre_n) v(strobe) v(comp) v(comp_alone) v(az)
+foreach n $pnodes
+  save v(xdut.xpreamp.$n)
+end
+foreach n $lnodes
+  save v(xdut.xlatch.$n)
+end
+* 1 ns steps at most: the edges are resolved by the step control, and the
+* figures move less than 2% against 0.2 ns, at a quarter of the time
+tran 0.2n $&t_end 0 1n
 let mid = supply/2
 let pre_diff = v(pre_p) - v(pre_n)
 
@@ -98,6 +125,55 @@ if low_n lt low_p
 end
 let pre_over_avdd_v = pre_peak_v - supply
 print pre_peak_v pre_low_v pre_over_avdd_v
+
+* Node swing
+* The highest and the lowest voltage that any node of the two cells reaches
+* over the run, az opening included, against the supply rails (avss = 0).
+* Limits: node_over_v <= 0.2 and node_under_v >= -0.2.
+let node_hi = vecmax(v(comp))
+let node_lo = vecmin(v(comp))
+set hi_name = comp
+set lo_name = comp
+foreach n pre_p pre_n
+  let hi_n = vecmax(v($n))
+  let lo_n = vecmin(v($n))
+  if hi_n gt node_hi
+    let node_hi = hi_n
+    set hi_name = $n
+  end
+  if lo_n lt node_lo
+    let node_lo = lo_n
+    set lo_name = $n
+  end
+end
+foreach n $pnodes
+  let hi_n = vecmax(v(xdut.xpreamp.$n))
+  let lo_n = vecmin(v(xdut.xpreamp.$n))
+  if hi_n gt node_hi
+    let node_hi = hi_n
+    set hi_name = xpreamp.$n
+  end
+  if lo_n lt node_lo
+    let node_lo = lo_n
+    set lo_name = xpreamp.$n
+  end
+end
+foreach n $lnodes
+  let hi_n = vecmax(v(xdut.xlatch.$n))
+  let lo_n = vecmin(v(xdut.xlatch.$n))
+  if hi_n gt node_hi
+    let node_hi = hi_n
+    set hi_name = xlatch.$n
+  end
+  if lo_n lt node_lo
+    let node_lo = lo_n
+    set lo_name = xlatch.$n
+  end
+end
+let node_over_v = node_hi - supply
+let node_under_v = node_lo
+print node_over_v node_under_v
+echo highest node: $hi_name, lowest node: $lo_name
 
 * Wrong decisions
 * Each decision is read 10 ns before its strobe falls. The latch alone

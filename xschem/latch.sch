@@ -33,6 +33,14 @@ T {long nMOS slows the
 falling edge, so the
 drain resets inject
 less charge} -1260 -680 0 0 0.2 0.2 {layer=13}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -800 0 0 {name=C1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -900 -830 0 1 {name=l90 sig_type=std_logic lab=strobe_b}
+C {devices/lab_pin.sym} -900 -770 0 1 {name=l91 sig_type=std_logic lab=avss}
+T {10 fF on strobe_b: the strobe's
+edges, coupled through the
+inverter, took strobe_b 0.19 V
+below avss (ss) and 0.15 V above
+avdd; now 0.13 and 0.06 V} -980 -540 0 0 0.2 0.2 {layer=13}
 
 T {Input pair and tail} -160 -1100 0 0 0.3 0.3 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -860 0 0 {name=M3 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -188,6 +196,17 @@ C {devices/lab_pin.sym} 1220 -140 0 1 {name=l45 sig_type=std_logic lab=avss}
 N 1220 -110 1220 0 {}
 N 1320 -310 1460 -310 {}
 C {devices/lab_pin.sym} 1460 -310 0 1 {name=l46 sig_type=std_logic lab=comp_b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -720 0 0 {name=C2 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -750 0 1 {name=l92 sig_type=std_logic lab=comp}
+C {devices/lab_pin.sym} 1580 -690 0 1 {name=l93 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -220 0 0 {name=C3 model=cap_mim_m3_1 W=1.6 L=1.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -250 0 1 {name=l94 sig_type=std_logic lab=comp_b}
+C {devices/lab_pin.sym} 1580 -190 0 1 {name=l95 sig_type=std_logic lab=avss}
+T {6 fF on each output, so that
+the stack nodes stay within
+0.2 V of the rails with comp
+unloaded, as the controller's
+input bridge leaves it} 1300 -620 0 0 0.2 0.2 {layer=13}
 T {cross-coupled NANDs hold comp
 while the strobe is low. The
 feedback gate sits next to the

@@ -117,10 +117,10 @@ N -700 -540 -700 -520 {}
 N -980 -520 -700 -520 {}
 C {devices/lab_pin.sym} -980 -520 0 0 {name=l29 sig_type=std_logic lab=mid_n}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -570 0 0 {name=M42 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -520 -570 0 0 {name=l30 sig_type=std_logic lab=conv}
+C {devices/lab_pin.sym} -520 -570 0 0 {name=l30 sig_type=std_logic lab=azb}
 C {devices/lab_pin.sym} -480 -570 0 1 {name=l31 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -180 -570 2 0 {name=M43 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -160 -570 0 1 {name=l32 sig_type=std_logic lab=convb}
+C {devices/lab_pin.sym} -160 -570 0 1 {name=l32 sig_type=std_logic lab=az}
 C {devices/lab_pin.sym} -200 -570 0 0 {name=l33 sig_type=std_logic lab=avdd}
 N -480 -620 -480 -600 {}
 N -200 -620 -200 -600 {}
@@ -132,7 +132,13 @@ T {inner nMOS minimum size, least junction on
 the held gate. Inner pMOS L=2 leaks little when
 the gate swings up at ff. The outer half leaks
 from a saturated mid node into the middle node,
-which the conv ties hold at vcm} -1000 -470 0 0 0.2 0.2 {layer=13}
+which the ties hold at vcm. The ties close on
+azb, not conv, so the middle node is held from
+the moment az opens: floating through the gap
+to conv, it was kicked 0.34 V above avdd at ff.
+They close only after the T halves open (the
+node sits above vcm), so the held gate never
+sees vcm} -1000 -470 0 0 0.2 0.2 {layer=13}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -190 0 0 {name=M36 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -1020 -190 0 0 {name=l35 sig_type=std_logic lab=az}
@@ -158,10 +164,10 @@ N -700 -40 -700 -20 {}
 N -980 -20 -700 -20 {}
 C {devices/lab_pin.sym} -980 -20 0 0 {name=l43 sig_type=std_logic lab=mid_p}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -70 0 0 {name=M44 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -520 -70 0 0 {name=l44 sig_type=std_logic lab=conv}
+C {devices/lab_pin.sym} -520 -70 0 0 {name=l44 sig_type=std_logic lab=azb}
 C {devices/lab_pin.sym} -480 -70 0 1 {name=l45 sig_type=std_logic lab=avss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -180 -70 2 0 {name=M45 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -160 -70 0 1 {name=l46 sig_type=std_logic lab=convb}
+C {devices/lab_pin.sym} -160 -70 0 1 {name=l46 sig_type=std_logic lab=az}
 C {devices/lab_pin.sym} -200 -70 0 0 {name=l47 sig_type=std_logic lab=avdd}
 N -480 -120 -480 -100 {}
 N -200 -120 -200 -100 {}
@@ -289,6 +295,18 @@ N 1940 -870 1900 -870 {}
 N 1900 -900 1900 -520 {}
 N 1900 -700 1820 -700 {}
 C {devices/opin.sym} 1820 -700 0 1 {name=p9 lab=pre_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -610 0 0 {name=C3 model=cap_mim_m3_1 W=2.74 L=2.74 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 -640 0 1 {name=l85 sig_type=std_logic lab=pre_p}
+C {devices/lab_pin.sym} 1640 -580 0 1 {name=l86 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -610 0 0 {name=C4 model=cap_mim_m3_1 W=2.74 L=2.74 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 -640 0 1 {name=l87 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} 1760 -580 0 1 {name=l88 sig_type=std_logic lab=avss}
+T {15 fF on each output: the
+second pole, 10.6 MHz, sets the
+noise bandwidth at the strobe.
+Decision noise 295 to 259 uV at
+tt; time constant 52 to 80 ns at
+ss_1v62_70c (budget 100 ns)} 1540 -240 0 0 0.2 0.2 {layer=13}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 -930 0 1 {name=M20 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -930 0 0 {name=l79 sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 -850 0 1 {name=M19 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
