@@ -31,7 +31,7 @@ Rgp     sum_src ginp 100
 Rgn     sum_src ginn 100
 Ibias   avdd_src ibias 1u
 Rbias   avdd_src ibias 10meg
-Xbias   ibias nbias pbias avdd avss bias
+Xbias   ibias pbias avdd avss bias
 
 * phases with 1 ns edges through 100 ohm
 * C1 takes the reference and C2 is reset for one cycle, then one share and
@@ -57,7 +57,7 @@ Rp2a  p2a_src  p2a  100
 Rp2ab p2ab_src p2ab 100
 
 * divider, in the drawn core
-Xcore   ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n y2p y2n vcm nbias pbias avdd avss core
+Xcore   ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n y2p y2n vcm ibias pbias avdd avss core
 Xrefsw  vrefp vrefn vcm x1p x1n x2p x2n y2p y2n sump sumn sl slb p1 p1b p2 p2b p2a p2ab p2s p2sb
 +       avdd avss refsw
 
@@ -67,14 +67,17 @@ save x1p x1n x2p x2n
 tran 1n 3.9u
 let x1 = v(x1p) - v(x1n)
 let x2 = v(x2p) - v(x2n)
-meas tran x1_before find x1 at=2.4u
-meas tran x2_after find x2 at=3.7u
-meas tran x1_after find x1 at=3.7u
+meas tran x1_before find x1 at=2.515u
+meas tran x2_shared find x2 at=3.7u
+meas tran x1_shared find x1 at=3.7u
+meas tran x1_held find x1 at=3.85u
 
-* The share leaves (C1 + Cx1) / (C1 + Cx1 + C2 + Cx2) of the charge on X1, so
-* the halving error is twice the ratio's departure from one half.
-let halving_error_pct = 100 * (2 * x2_after / x1_before - 1)
-let share_left_mv = 1e3 * (x1_after - x2_after)
-print halving_error_pct share_left_mv x1_before
+* The share switch takes channel charge from X1 and X2 as it closes and
+* gives it back as it opens, so the ratio that a conversion sees is X1's
+* own decay over the whole share, read after the reference switch opens.
+let halving_error_pct = 100 * (2 * x1_held / x1_before - 1)
+let share_pct = 100 * (2 * x2_shared / x1_before - 1)
+let share_left_mv = 1e3 * (x1_shared - x2_shared)
+print halving_error_pct share_pct share_left_mv x1_before
 .endc
 .end

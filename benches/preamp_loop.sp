@@ -33,8 +33,8 @@ Rotap ota inp 3k
 Rotan ota inn 3k
 
 * blocks
-Xbias ibias nbias pbias avdd 0 bias
-Xpre inp inn vcm az azb conv convb pre_p pre_n nbias pbias avdd_pre 0 preamp
+Xbias ibias pbias avdd 0 bias
+Xpre inp inn vcm az azb conv convb pre_p pre_n ibias pbias avdd_pre 0 preamp
 Xlatch pre_p pre_n strobe comp avdd 0 latch
 XCcomp comp 0 sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 

@@ -441,6 +441,18 @@ proc draw_array {ya} {
     wire m3 [column_x 0] $ya [column_x 5] $ya 0.4
     foreach x $tied { via via3 $x $ya }
 
+    # column gap shields
+    # Without a grounded line in each gap, C2's bottom plate couples 0.7 fF
+    # to the Cint bottom plate beside it, and a subtracting step moves the
+    # output 0.14% more than an adding one. Each line keeps 0.4 um from the
+    # plate on its west (met3.3d) and 1.34 um from the capm on its east.
+    for {set c 0} {$c < 5} {incr c} {
+        set plate_east [expr {[column_x $c] + $half + 1.66}]
+        set mim_west [expr {[column_x [expr {$c + 1}]] - $half}]
+        set x [expr {($plate_east + $mim_west - 0.94) / 2.0}]
+        wire m3 $x [expr {$ya - $inner}] $x [expr {$ya + $inner}] 0.3
+    }
+
     # dummies: contact rows and strips tied by a metal4 frame
     set west [expr {[lindex $unit(0,0) 0] - $half + 0.4}]
     set east [lindex $unit(0,5) 2]
