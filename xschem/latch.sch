@@ -8,10 +8,10 @@ T {------------------------------------------------------------------
 latch.sch   StrongARM latch, pMOS input pair, SR output
 ------------------------------------------------------------------} -1300 -1260 0 0 0.4 0.4 {layer=4}
 L 4 -1360 -1320 1660 -1320 {}
-L 4 -1360 60 1660 60 {}
-L 4 -1360 -1320 -1360 60 {}
-L 4 1660 -1320 1660 60 {}
-C {devices/iopin.sym} -1300 -1000 0 1 {name=p5 lab=avdd}
+L 4 -1360 360 1660 360 {}
+L 4 -1360 -1320 -1360 360 {}
+L 4 1660 -1320 1660 360 {}
+C {devices/lab_pin.sym} -1300 -1000 0 0 {name=l96 sig_type=std_logic lab=lvdd}
 C {devices/iopin.sym} -1300 0 0 1 {name=p6 lab=avss}
 N -1300 -1000 1400 -1000 {}
 N -1300 0 1400 0 {}
@@ -21,7 +21,7 @@ C {devices/ipin.sym} -1300 -860 0 0 {name=p3 lab=strobe}
 N -1300 -860 -1140 -860 {}
 N -1140 -920 -1140 -800 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1120 -920 0 0 {name=M25 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1100 -920 0 1 {name=l1 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} -1100 -920 0 1 {name=l1 sig_type=std_logic lab=lvdd}
 C {sky130_fd_pr/nfet_01v8.sym} -1120 -800 0 0 {name=M24 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1100 -800 0 1 {name=l2 sig_type=std_logic lab=avss}
 N -1100 -1000 -1100 -950 {}
@@ -44,7 +44,7 @@ avdd; now 0.13 and 0.06 V} -980 -540 0 0 0.2 0.2 {layer=13}
 
 T {Input pair and tail} -160 -1100 0 0 0.3 0.3 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -860 0 0 {name=M3 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -860 0 1 {name=l4 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 0 -860 0 1 {name=l4 sig_type=std_logic lab=lvdd}
 N 0 -1000 0 -890 {}
 N 0 -830 0 -780 {}
 N -200 -780 0 -780 {}
@@ -55,9 +55,9 @@ C {devices/ipin.sym} -800 -750 0 0 {name=p1 lab=pre_p}
 N -800 -750 -240 -750 {}
 C {devices/ipin.sym} -800 -690 0 0 {name=p2 lab=pre_n}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -750 0 0 {name=M1 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -200 -750 0 1 {name=l5 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} -200 -750 0 1 {name=l5 sig_type=std_logic lab=lvdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -750 0 1 {name=M2 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 200 -750 0 0 {name=l6 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 200 -750 0 0 {name=l6 sig_type=std_logic lab=lvdd}
 C {devices/lab_pin.sym} 240 -750 0 1 {name=l7 sig_type=std_logic lab=pre_n}
 T {lvt pMOS pair, 4 um^2 for offset.
 Near cut-off at the preamp's output
@@ -69,9 +69,9 @@ T {Regenerative pair} -120 -490 0 0 0.3 0.3 {layer=8}
 N -200 -720 -200 -580 {}
 N 200 -720 200 -580 {}
 C {sky130_fd_pr/pfet_01v8.sym} -180 -550 0 1 {name=M4 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -200 -550 0 0 {name=l8 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} -200 -550 0 0 {name=l8 sig_type=std_logic lab=lvdd}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -550 0 0 {name=M5 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -550 0 1 {name=l9 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 200 -550 0 1 {name=l9 sig_type=std_logic lab=lvdd}
 N -200 -520 -200 -280 {}
 N 200 -520 200 -280 {}
 C {sky130_fd_pr/nfet_01v8.sym} -180 -250 0 1 {name=M6 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 760 -770 0 0 {name=l26 sig_type=std_logic lab=latch_p}
 N 760 -770 860 -770 {}
 N 860 -880 860 -660 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -880 0 0 {name=M12 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -880 0 1 {name=l27 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 900 -880 0 1 {name=l27 sig_type=std_logic lab=lvdd}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -660 0 0 {name=M13 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -660 0 1 {name=l28 sig_type=std_logic lab=avss}
 N 900 -1000 900 -910 {}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 760 -270 0 0 {name=l29 sig_type=std_logic lab=latch_n}
 N 760 -270 860 -270 {}
 N 860 -380 860 -160 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -380 0 0 {name=M14 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -380 0 1 {name=l30 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 900 -380 0 1 {name=l30 sig_type=std_logic lab=lvdd}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -160 0 0 {name=M15 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -160 0 1 {name=l31 sig_type=std_logic lab=avss}
 N 900 -460 900 -410 {}
@@ -142,7 +142,7 @@ N 900 -130 900 0 {}
 N 820 -540 1400 -540 {}
 C {devices/lab_pin.sym} 820 -540 0 0 {name=l32 sig_type=std_logic lab=avss}
 N 820 -460 1400 -460 {}
-C {devices/lab_pin.sym} 820 -460 0 0 {name=l33 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 820 -460 0 0 {name=l33 sig_type=std_logic lab=lvdd}
 T {one inverter on each
 latch node, equal load
 in every state} 560 -150 0 0 0.2 0.2 {layer=13}
@@ -153,9 +153,9 @@ N 1060 -880 1060 -640 {}
 N 1060 -880 1080 -880 {}
 N 1060 -640 1180 -640 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -880 0 0 {name=M16 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -880 0 1 {name=l34 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1120 -880 0 1 {name=l34 sig_type=std_logic lab=lvdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -880 0 1 {name=M17 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -880 0 0 {name=l35 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1320 -880 0 0 {name=l35 sig_type=std_logic lab=lvdd}
 C {devices/lab_pin.sym} 1360 -880 0 1 {name=l36 sig_type=std_logic lab=comp_b}
 N 1120 -1000 1120 -910 {}
 N 1320 -1000 1320 -910 {}
@@ -177,9 +177,9 @@ N 1060 -380 1060 -140 {}
 N 1060 -380 1080 -380 {}
 N 1060 -140 1180 -140 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -380 0 0 {name=M20 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -380 0 1 {name=l40 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1120 -380 0 1 {name=l40 sig_type=std_logic lab=lvdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -380 0 1 {name=M21 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -380 0 0 {name=l41 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1320 -380 0 0 {name=l41 sig_type=std_logic lab=lvdd}
 C {devices/lab_pin.sym} 1360 -380 0 1 {name=l42 sig_type=std_logic lab=comp}
 N 1120 -460 1120 -410 {}
 N 1320 -460 1320 -410 {}
@@ -212,3 +212,40 @@ while the strobe is low. The
 feedback gate sits next to the
 output, which keeps the stack
 node within the rails} 1440 -980 0 0 0.2 0.2 {layer=13}
+
+T {Supply filter} -1260 90 0 0 0.3 0.3 {layer=8}
+C {devices/iopin.sym} -1300 140 0 1 {name=p5 lab=avdd}
+N -1300 140 -1200 140 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -1200 170 0 0 {name=R1 L=37.5 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1220 170 0 0 {name=l97 sig_type=std_logic lab=avss}
+T {about 40 kOhm: with the 8 pF below,
+a 0.4 us reservoir, so each decision's
+0.1 to 0.4 pC reaches avdd spread over
+a microsecond (0.4 uA, 16 mV droop
+per 0.1 pC), not in the 10 ns it takes} -1170 230 0 0 0.2 0.2 {layer=13}
+N -1200 200 -1040 200 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1040 230 0 0 {name=C4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -920 230 0 0 {name=C5 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+N -1040 200 -920 200 {}
+N -1040 260 -920 260 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -800 230 0 0 {name=C6 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+N -920 200 -800 200 {}
+N -920 260 -800 260 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -680 230 0 0 {name=C7 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+N -800 200 -680 200 {}
+N -800 260 -680 260 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -560 230 0 0 {name=C8 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+N -680 200 -560 200 {}
+N -680 260 -560 260 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -440 230 0 0 {name=C9 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+N -560 200 -440 200 {}
+N -560 260 -440 260 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -320 230 0 0 {name=C10 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+N -440 200 -320 200 {}
+N -440 260 -320 260 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 230 0 0 {name=C11 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+N -320 200 -200 200 {}
+N -320 260 -200 260 {}
+C {devices/lab_pin.sym} -200 200 0 1 {name=l98 sig_type=std_logic lab=lvdd}
+C {devices/lab_pin.sym} -200 260 0 1 {name=l99 sig_type=std_logic lab=avss}
+T {eight 1 pF units} -800 290 0 0 0.2 0.2 {layer=13}
