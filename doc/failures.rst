@@ -174,4 +174,28 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
    * - 40
      - With every node saved, a conversion at ff_1v98_70c and vin = +0.2 mV showed the preamplifier's nodes net3 and net4 at 2.32 V, 0.34 V above avdd, for about 0.2 ns as az opens at the end of PhiS. The earlier checks read pre_p and pre_n only.
      - net3 and net4 (between the storage gate, the first-stage drain and vcm) float in the non-overlap gap between az and conv, and the az switch's gate edge kicks them.
-     - Open, in signoff/pending. No row is affected; the cure (holding the node through the gap, or a smaller switch there) needs the preamplifier's rows rerun.
+     - The vcm ties of the two nodes close on azb and az instead of conv and convb, so the nodes are held from the moment az opens. The inner switches open before the ties close, because the nodes sit at 1.0 to 1.45 V, below vcm plus both thresholds, so the held gates never see vcm. net3 now peaks at 1.78 V in the same run, and rows comparator_over and comparator_under hold every internal node of the preamplifier and latch within 0.2 V of the rails at every corner.
+   * - 41
+     - Once net3 and net4 were held, the comparator bench read strobe_b 0.19 V below avss at ss_1v62_0c, and net6 -0.198 V with comp +0.155 V above avdd, with comp unloaded as the controller's input bridge leaves it.
+     - The strobe's fast edges couple through the strobe inverter onto strobe_b, and the SR latch's outputs and stack nodes carry only a few fF.
+     - 10 fF on strobe_b and 6 fF on comp and on comp_b (small MIM). The worst internal node is now 0.08 V above avdd and 0.14 V below avss over the five corners.
+   * - 42
+     - The model's step fit read a halving error of -0.046 to -0.060% at every corner without mismatch, the halving bench -0.015%, with Cx1 - Cx2 at 0.00 fF.
+     - The bottom plate of each C2 unit (y2) lay 1.9 um from the bottom plate of the Cint unit beside it (z), which follows an OTA output, and the extracted core coupled them by 0.715 fF. In an adding step that charge joins Cint's own, in a subtracting step the crossed switches put it on the other summing node, so every step carried a term of the same sign whatever the decision, and a subtracting step moved the output 0.14% more per unit of C2 charge than an adding one. The fit, with one A for both polarities, read it as a halving error. Removing the two coupling capacitors from a copy of the extracted cells took the fit from -0.052% to -0.005%.
+     - A grounded metal3 line runs up every column gap of the array, 0.45 um from the bottom plate on one side and 1.39 um from the next capm on the other, so every centre unit sees the same pair of lines. The model reads -0.0016 to -0.0073% at the five corners, Cx1 - Cx2 stays 0.00 fF, and the polarity gain of the closed-loop halving bench falls from 0.163% to 0.016%. Turning Cint over, a wider column pitch and a compensating capacitor in refsw were rejected: the first adds the bottom plate's parasitic to the summing node, the second gains slowly and grows the core, and the third would be far below a MIM unit.
+   * - 43
+     - The halving bench read -0.0166% as the halving error.
+     - It read X1 before the reference switch opened and X2 with the share switch still closed. The figure was the reference switch's opening charge on X1 (+0.12%) less the charge that the share switch draws as it closes (-0.14%) and returns as it opens, both gains of the whole reference rather than a ratio. A bench with the summing nodes held by sources also cannot see a polarity gain.
+     - benches/halving.sp reads X1 after the reference switch opens and after the share switch opens. benches/halving_loop.sp closes the loop through the OTA and Cint with the polarity cross in place and prints the decay of each polarity and the polarity gain.
+   * - 44
+     - At ff_1v98_70c the avdd current over 50 ns windows reached 1.68 times its 14.1 uA mean, 3.2 times over 10 ns and 424 uA at its peak (supply_current bench), with the largest excursions at the decisions whose residues were smallest.
+     - Each decision of the StrongARM draws 0.13 pC from avdd within about 10 ns, and up to 0.42 pC when its input is small and it regenerates slowly, with both branches conducting. A faster strobe inverter took the 50 ns peak only to 1.54 times, and a current-starved tail to 2.24 times, since it lengthened the regeneration.
+     - The latch runs from its own node behind a kit resistor (res_high_po, about 40 kOhm) with 8 pF of MIM to avss, so each decision's charge reaches avdd spread over about a microsecond. The 50 ns peak falls to 1.11 times the mean at ff_1v98_70c and the latch's supply dips by at most 63 mV.
+   * - 45
+     - The bias cell drew 2.23 uA beside ibias at tt_1v80_27c against its 2 uA budget.
+     - A second nMOS diode, fed by a copy of the pMOS reference, set nbias apart from the ibias pin, and carried the same 1.1 uA as the ibias diode.
+     - nbias is taken from the ibias diode itself, whose size and current are those of the removed diode, so every nMOS mirror keeps its ratio. The bias cell draws 1.1 uA beside ibias and the supply power at tt_1v80_27c falls by 2 uW.
+   * - 46
+     - In the controller bench's first runs at 12 bits, codes at bits 13 and 15 came out one code low, the bench looped in reset after a release with clk high, and a fault run printed 936,172 FAIL lines (about 90 MB).
+     - The bench's ideal codes used 10-bit code centres, which are exact 12-bit code edges. An unplanned-reset slot and an empty pin-event slot both held the half index -1 of the cycle before cycle 0. Every check of a wrong frame sequence printed a line.
+     - 12-bit code centres for every frame, resets and pin events only at half indices of 0 or more, and only the first 1,000 FAIL lines are printed while every failure is still counted.

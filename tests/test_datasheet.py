@@ -145,6 +145,20 @@ def test_linearity_summary_in_either_order(reverse):
 # Other inputs
 # ----------------------------------------------------------------------------
 
+def test_supply_ratios_keep_each_corner_apart():
+    corners = datasheet.read_supply(CASES / "datasheet_supply.csv")
+    assert corners["ff_1v98_70c"]["peak_50ns_ratio"] == 1.675
+    assert corners["tt_1v80_27c"]["peak_50ns_ratio"] == 1.132
+    table = datasheet.supply_table(corners)
+    assert "| ff_1v98_70c | 14.10 µA | 424.00 µA | 3.18 | 1.68 | 1.13 |" in table
+
+
+@pytest.mark.parametrize("case", ["datasheet_supply_garbled.csv", "datasheet_values.csv"])
+def test_a_garbled_supply_record_fails(case):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_supply(CASES / case)
+
+
 def test_codes_points_by_corner_and_input():
     points = datasheet.codes_points(case_rows())
     assert points["ss_1v62_70c"] == [(-0.7, 2.0), (0.75, -2.5)]

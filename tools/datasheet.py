@@ -31,6 +31,7 @@ SOURCES = {
     "ota_sampling_loop": "extracted core",
     "startup":           "extracted core",
     "power_blocks":      "extracted core",
+    "comparator":        "schematic",
     "cmfb_loop":         "schematic",
     "preamp_loop":       "schematic",
     "model":             "model",
@@ -55,6 +56,7 @@ BLOCK_NAMES = {
     "i_ibias_ua":    "ibias pin",
     "i_phasedrv_ua": "phase driver (dvdd)",
 }
+SUPPLY_FIGURES = ["i_mean_ua", "i_peak_ua", "peak_10ns_ratio", "peak_50ns_ratio", "peak_250ns_ratio"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -217,6 +219,34 @@ def read_linearity(path):
     if not seeds:
         raise DatasheetError(f"{path} holds no seed")
     return seeds
+
+
+def read_supply(path):
+    """{corner: {figure: value}} from doc/supply_current.csv"""
+    lines = [line for line in read_text(path).splitlines() if not line.startswith("#")]
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if not header or header[0] != "corner" or not set(SUPPLY_FIGURES) <= set(header[1:]):
+        raise DatasheetError(f"{path} does not start with corner,{','.join(SUPPLY_FIGURES)}")
+    corners = {}
+    for line in reader:
+        if len(line) != len(header):
+            raise DatasheetError(f"{path}: cannot read the line {','.join(line)}")
+        corners[line[0]] = {name: number(text, f"{name} in {path}") for name, text in zip(header[1:], line[1:])}
+    if not corners:
+        raise DatasheetError(f"{path} holds no corner")
+    return corners
+
+
+def supply_table(corners):
+    lines = ["The table below gives the mean avdd current of the conversion and the highest average over "
+             "windows of 10, 50 and 250 ns, as a ratio to the mean.", "",
+             "| Corner | Mean | Peak | 10 ns | 50 ns | 250 ns |", "|---|---|---|---|---|---|"]
+    for corner, found in corners.items():
+        lines.append(f"| {corner} | {show_current(found['i_mean_ua'])} | {show_current(found['i_peak_ua'])} | "
+                     f"{found['peak_10ns_ratio']:.2f} | {found['peak_50ns_ratio']:.2f} | "
+                     f"{found['peak_250ns_ratio']:.2f} |")
+    return "\n".join(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -559,19 +589,33 @@ def build(inputs, warnings):
         power_text = "*This figure is not available yet: doc/power_blocks.csv has not been recorded.*"
         power_snippets = {}
 
-    linearity_csv = inputs.doc / "linearity.csv"
-    linearity_text = figure_or_note(inputs.doc / "linearity.png", "INL and DNL", "make linearity", warnings)
-    if linearity_csv.is_file():
-        linearity_text = linearity_table(linearity_summary(read_linearity(linearity_csv))) + "\n\n" + linearity_text
-        used.append(linearity_csv)
+    linearity_texts = {}
+    for stem, command in (("linearity", "make linearity"), ("linearity12", "make linearity BITS=12")):
+        linearity_csv = inputs.doc / f"{stem}.csv"
+        text = figure_or_note(inputs.doc / f"{stem}.png", "INL and DNL", command, warnings)
+        if linearity_csv.is_file():
+            summary = linearity_summary(read_linearity(linearity_csv))
+            text = linearity_table(summary, linearity_csv.name) + "\n\n" + text
+            used.append(linearity_csv)
+        else:
+            warnings.append(f"{relative(linearity_csv, ROOT)} is missing ({command})")
+        linearity_texts[stem] = text
+
+    supply_csv = inputs.doc / "supply_current.csv"
+    supply_text = figure_or_note(inputs.doc / "supply_current.png", "avdd current", "make supply", warnings)
+    if supply_csv.is_file():
+        supply_text = supply_table(read_supply(supply_csv)) + "\n\n" + supply_text
+        used.append(supply_csv)
     else:
-        warnings.append(f"{relative(linearity_csv, ROOT)} is missing (make linearity)")
+        warnings.append(f"{relative(supply_csv, ROOT)} is missing (make supply)")
 
     # Inline figures
     snippets = {
         "electrical":      electrical_table(rows),
         "codes_plot":      f"![conversion error against input]({codes_png.name})",
-        "linearity":       linearity_text,
+        "linearity":       linearity_texts["linearity"],
+        "linearity12":     linearity_texts["linearity12"],
+        "supply":          supply_text,
         "spectrum":        figure_or_note(inputs.doc / "spectrum.png", "output spectrum", "make sndr", warnings),
         "power":           power_text,
         "open_items":      open_items(pending),
@@ -624,10 +668,10 @@ def power_section(power, command):
     return "\n".join(lines + ["", "![supply current by block](datasheet_power.png)"])
 
 
-def linearity_table(summary):
+def linearity_table(summary, name="linearity.csv"):
     inl, dnl = summary["inl"], summary["dnl"]
     return "\n".join([
-        f"The table below sums up doc/linearity.csv, {summary['seeds']} mismatch seeds of the model.", "",
+        f"The table below sums up doc/{name}, {summary['seeds']} mismatch seeds of the model.", "",
         "| Figure | Value |", "|---|---|",
         f"| Worst INL | {show(inl[0], 'LSB')} (seed {inl[1]:.0f}) |",
         f"| Worst DNL | {show(dnl[0], 'LSB')} (seed {dnl[1]:.0f}) |",
