@@ -193,6 +193,34 @@ Halving error. runs/mismatch.toml runs the halving bench (the core's C1 and C2 w
 
 A halving error of 0.1% gives about one LSB of DNL at the MSB, so these are 0.15 to 0.45 LSB at the worst seed. The sigma is far below the 0.18% expected for single 1 pF units: the kit's mismatch model for cap_mim_m3_1 spreads a 22.2 um unit much less than that estimate assumed. The mean of about -0.015% is systematic, the same with and without layout, and sits inside the plan's 0.02% for C2/C1 (Cx1 - Cx2 is 0.00 fF on the extracted core). The model bench reads the ratio from the steps of a conversion instead, with the switches' charge fitted apart, and finds -0.045 to -0.061% at the nominal corners (doc/model.rst).
 
+Those readings were taken before two changes. First, the halving bench read X1 before the reference switch opened and X2 with the share switch closed, so its -0.015% was the reference switch's opening charge less the charge that the share switch draws as it closes and returns as it opens ("damsac design failures", entry 43). It now reads X1 after each switch has opened. Second, the -0.045 to -0.061% of the model was 0.715 fF of coupling between each C2 bottom plate and the Cint unit beside it, cut by grounded metal3 in the array's column gaps (entry 42). On the shielded core, thirty fixed seeds at tt_1v80_27c gave the figures below. benches/halving_loop.sp closes the loop through the OTA and Cint with the polarity cross in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Mean
+     - Sigma
+   * - ``signoff sim runs/mismatch.toml halving halving_loop --corner tt_1v80_27c --samples 30``
+     - halving_loop halving error
+     - -0.0032%
+     - 0.0127%
+   * - the same run
+     - halving_loop polarity gain
+     - +0.0154%
+     - 0.0226%
+   * - the same run
+     - halving bench decay of C1
+     - +0.0079%
+     - 0.0121%
+   * - the model bench of runs/sndr.toml with thirty samples at tt_1v80_27c
+     - model halving error
+     - -0.0023%
+     - 0.0192%
+
+The shield moved the model's halving error of every seed by +0.0472% with a spread of 0.0003%, so it removed the systematic part and left the random part as it was. A sigma of 0.019% is 0.8 LSB of DNL at the MSB at 12 bits. "Model SNDR yield" (``make yield``) gives the halving error at every corner over thirty samples.
+
 6. Other gains and resolutions
 ==============================
 

@@ -122,7 +122,82 @@ The first landing (every leaf as a first cut, the controller in co-simulation, s
      - cmfb_loop is loaded by the OTA instance itself, the three loop benches share benches/phi2_load.inc built from the project's own switch and preamplifier cells, the phase-driver check runs at every corner from make corners, and the controller's Phi-in output became the attach phase of finding 11.
      - Rows ota_pm, ota_pm_sampling, cmfb_pm; make corners.
 
-3. Found while building
+3. Review of the finished converter
+===================================
+
+The landing that completed the specification was read as a designer reads it: the rendered schematics, the core's layout picture, the controller, the model and its document, the sign-off logs at all five corners, and one conversion at ff_1v98_70c and +0.2 mV with every node and the avdd current saved. Each finding below gives its failing case, the fix now in the design, and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The preamplifier's internal nodes net3 and net4 reached 2.32 V, 0.34 V above avdd, as az opened at the end of PhiS (ff_1v98_70c, +0.2 mV).
+     - medium
+     - The nodes' vcm ties close on az's complement instead of conv, so the nodes are held through the gap between az and conv ("damsac design failures", entry 40). The latch's strobe_b and output nodes, the next nearest to the rails, got small capacitors (entry 41).
+     - Rows comparator_over and comparator_under (comparator bench), which hold every internal node of the preamplifier and latch within 0.2 V of the rails at every corner.
+   * - 20
+     - The 10-bit model SNDR met 56 dB with 0.17 dB to spare over the five samples of sndr_model, and another draw of thirty samples at ff_1v98_70c gave two below 56 dB.
+     - high
+     - The halving error was cut at its cause (finding 26), and the decision noise from 295 to 259 uV at tt_1v80_27c by 15 fF on each preamplifier output, which narrows the noise bandwidth at the strobe within the 100 ns time constant. YIELD_RESULT
+     - Row sndr_model. The thirty-sample run of every corner, outside CI, is in "Model SNDR yield" (``make yield``).
+   * - 21
+     - The avdd current at ff_1v98_70c reached 1.58 times its mean over 50 ns windows, and no figure of the project showed the supply current.
+     - low
+     - The excursions were the latch's decisions, 0.13 to 0.42 pC each within about 10 ns. The latch runs from its own node behind a kit resistor and 8 pF, so the 50 ns peak is now 1.11 times the mean at tt_1v80_27c and ff_1v98_70c ("damsac design failures", entry 44).
+     - The datasheet's supply-current curve and table, from the supply_current bench at both corners (``make supply``).
+   * - 22
+     - The bias cell drew 2.23 uA beside ibias against its 2 uA budget.
+     - low
+     - nbias is the ibias diode's own gate, and the second nMOS diode is gone, so the bias cell draws 1.11 uA beside ibias (entry 45).
+     - power_blocks run (doc/power_blocks.csv) and row power_typ.
+
+4. Review of the modes and the whole IP
+=======================================
+
+The plan's sections on twelve bits, switched bias and the whole IP drawn were read against the built design, with figures from the schematics, the power record and the model. Findings 23 and 24 concern the switched bias, which is built in the next step of the design, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - At rate 01 the CMFB tails at x0.4 leave the degenerated pairs linear only to 0.16 V, so an output of +-0.375 V a side leaves the common-mode loop without gain.
+     - high
+     - The degeneration is to switch with the tail current, so that I_tail R stays near 0.4 V at every rate.
+     - Not built yet: the switched bias is the next step, and its rows (cmfb_pm at every rate, the common mode at the end of PhiS at every rate, conversions at +0.75 V at rate 01) come with it. It stands in signoff/pending.
+   * - 24
+     - Switching block fingers alone misses the 14 uW of rate 01, and switching the bias-cell diode alone costs gm/Id at x4.
+     - medium
+     - Bias-cell diode fingers below x1, block fingers above x1, and the bias cell inside its budget. The last part is built (finding 22): the fixed power of ibias and the bias cell is now 4 uW.
+     - Power at every rate and ota_loop's gbw_hz at rate 11 come with the switched bias (signoff/pending). power_blocks run for the bias cell.
+   * - 25
+     - The 150 uV decision-noise budget at 12 bits cannot come from the bias, since the noise behaves as kT/C of the OTA's and preamplifier's own capacitances.
+     - medium
+     - The decision noise is cut where today's power allows (259 to 299 uV, finding 20), and the 12-bit SNDR that it allows is recorded with its budget ("damsac converter model", Section 3).
+     - Row sndr12_model, which prints the 12-bit SNDR at every corner over the samples of sndr_model, and the model's decision_noise_uv.
+   * - 26
+     - The model's step fit read a halving error of -0.046 to -0.060% at every corner, against -0.015% from the halving bench, with Cx1 - Cx2 at 0.00 fF.
+     - medium
+     - The term was 0.715 fF of coupling between each C2 bottom plate and the Cint unit beside it, which made a subtracting step 0.14% larger than an adding one. A grounded metal3 line in every column gap of the array removes it ("damsac design failures", entry 42). The model reads -0.0016 to -0.0073% at the five corners, and the random part over thirty seeds at tt_1v80_27c has a sigma of 0.019%.
+     - Row halving_error (the model without mismatch, every corner, within 0.025%); benches/halving_loop.sp and runs/mismatch.toml, outside CI; the 12-bit linearity run.
+   * - 27
+     - If bits or rate change mid-frame with the clock, the rest of the frame runs at the old setting and a wrong code goes out with valid high.
+     - medium
+     - The controller registers bits at cycle 0, and valid stays low for a frame in which the pins changed and for the frame after it. rate will join the same register.
+     - Row ctrl_bench: the controller bench changes bits in every half cycle of a frame at 6 to 12 bits; the planted fault ctrl_frame_12bit.
+
+5. Found while building
 =======================
 
 This case was found while the first circuit was built, and is kept with the findings because it changed a row's figure.

@@ -273,3 +273,34 @@ def test_run_without_figures_fails(tmp_path):
         linearity.read_run(folder)
     with pytest.raises(linearity.RecordError):
         linearity.read_runs(tmp_path / "nothing")
+
+
+# ----------------------------------------------------------------------------
+# Error budget
+# ----------------------------------------------------------------------------
+
+import noise_budget  # noqa: E402
+
+
+def test_budget_of_an_ideal_converter_is_quantization_alone():
+    ideal = model.Parameters(temperature=noise_budget.ABSOLUTE_ZERO)
+    for bits in (10, 12):
+        row = noise_budget.budget(ideal, bits)
+        lsb = 1.6 / 2 ** bits
+        assert row["quantization"] == pytest.approx(lsb / np.sqrt(12), rel=0.05)
+        assert row["ktc"] < 0.05 * row["quantization"] and row["static"] < 0.05 * row["quantization"]
+
+
+def test_budget_finds_a_known_decision_noise():
+    params = model.Parameters(temperature=noise_budget.ABSOLUTE_ZERO, decision_noise=300e-6)
+    row = noise_budget.budget(params, 12)
+    assert row["decision"] == pytest.approx(300e-6, rel=0.15)
+    assert row["ktc"] < 20e-6
+
+
+def test_budget_needs_parameters(tmp_path):
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.read_parameters(tmp_path)
+    (tmp_path / "parameters.json").write_text('{"gain": 1, "no_such_term": 2}')
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.read_parameters(tmp_path)

@@ -1,8 +1,8 @@
 # damsac
 
-damsac is a 10-bit fully differential switched-capacitor successive-approximation ADC for one electrode channel of a biopotential sensor chip on SKY130 (sky130A, 1.8 V). It converts at 25 kS/s from a 400 kHz clock, 16 cycles a conversion, on a full scale of ±0.8 V differential at 0.9 V common mode (1 LSB = 1.5625 mV at gain ×1), with an input gain of ×1 to ×8 and 6 to 10 bits. There is no capacitor DAC: one integrator holds the residue, and a C1/C2 charge-sharing divider halves the reference at every step, so the supply current is smooth and the converter is nearly blind to top-plate parasitics.
+damsac is a 10-bit fully differential switched-capacitor successive-approximation ADC for one electrode channel of a biopotential sensor chip on SKY130 (sky130A, 1.8 V). It converts at 25 kS/s from a 400 kHz clock, 16 cycles a conversion, on a full scale of ±0.8 V differential at 0.9 V common mode (1 LSB = 1.5625 mV at gain ×1), with an input gain of ×1 to ×8 and 6 to 10 bits. A 12-bit mode converts at 23.5 kS/s in 17 cycles. There is no capacitor DAC: one integrator holds the residue, and a C1/C2 charge-sharing divider halves the reference at every step, so the supply current is smooth and the converter is nearly blind to top-plate parasitics.
 
-The OTA, its CMFB, the C1, C2, Cint and Coff capacitors and the bias cell are drawn in layout (layout/core.tcl) and signed off extracted; the other blocks are hand-drawn xschem schematics. A Python model, fed by block simulations of the extracted core at each corner, gives the SNDR and linearity figures; the controller has a self-checking Verilator testbench, an Icarus reset test and a routed OpenROAD layout on sky130_fd_sc_hd.
+The OTA, its CMFB, the C1, C2, Cint and Coff capacitors and the bias cell are drawn in layout (layout/core.tcl) and signed off extracted. The other blocks are hand-drawn xschem schematics. A Python model, fed by block simulations of the extracted core at each corner, gives the SNDR and linearity figures; the controller has a self-checking Verilator testbench, an Icarus reset test and a routed OpenROAD layout on sky130_fd_sc_hd.
 
 ```
               gain[2:0]                     vrefp vrefn vcm
@@ -21,8 +21,8 @@ The OTA, its CMFB, the C1, C2, Cint and Coff capacitors and the bias cell are dr
                   +-----------+     +-----------+
                   |  preamp   |---->|   latch   |--- comp ---+
                   +-----------+     +-----------+            |
- ibias --> bias --> nbias, pbias                             v
- clk, rst_n, bits[3:0] -------------------------------> damsac_ctrl --> code[9:0], valid
+ ibias --> bias --> pbias (nbias is the ibias diode)         v
+ clk, rst_n, bits[3:0] -------------------------------> damsac_ctrl --> code[11:0], valid
                           phasedrv <-- phases <-------------+
                              |
                              +--> switch phases of sampler, refsw, intsw, preamp, latch
@@ -86,14 +86,14 @@ The drawn core is 205 × 177 µm (core.area_um2 = 36,288 µm²), with the bias c
 | clk | in | 400 kHz, dvdd logic | 5 ns edges through 100 Ω |
 | rst_n | in | dvdd logic | low until 30 µs after the supply ramp starts |
 | gain[2:0] | in | static | ×1 to ×8 (gain − 1) |
-| bits[3:0] | in | static | 6 to 10 decisions |
-| code[9:0], valid | out | dvdd logic | code MSB-aligned, valid for one cycle, never in the first frame after reset |
+| bits[3:0] | in | registered at cycle 0 | 6 to 12 decisions |
+| code[11:0], valid | out | dvdd logic | code MSB-aligned (10 bits on code[11:2]), valid for one cycle, never in the first frame after reset nor in a frame in which bits changed or the frame after it |
 
 ## What it is made of
 
 | Block | Source | Role |
 |---|---|---|
-| bias | xschem/bias.sch, layout/core.tcl | nbias and pbias mirrors from the 1 µA ibias pin, drawn |
+| bias | xschem/bias.sch, layout/core.tcl | the ibias diode (the nMOS bias) and the pbias mirror, drawn |
 | ota | xschem/ota.sch | two-stage Miller fully differential OTA, nMOS cascoded input pair |
 | cmfb | xschem/cmfb.sch | two source-degenerated pairs comparing outp and outn with vcm |
 | caparray | xschem/caparray.sch | C1±, C2±, Cint±, Coff± (1 pF each) and 16 dummies |
@@ -102,9 +102,9 @@ The drawn core is 205 × 177 µm (core.area_um2 = 36,288 µm²), with the bias c
 | refsw | xschem/refsw.sch | switches of X1 and X2 and the Φ2 polarity cross |
 | intsw | xschem/intsw.sch | Cint reset, Coff and unity-gain switches, and the preset |
 | preamp | xschem/preamp.sch | two-stage comparator preamplifier with input offset storage |
-| latch | xschem/latch.sch | StrongARM latch with a pMOS input pair and a NAND output latch |
+| latch | xschem/latch.sch | StrongARM latch with a pMOS input pair and a NAND output latch, on its own supply node behind a kit resistor and 8 pF |
 | phasedrv | xschem/phasedrv.sch, delaystage.sch, phaseout.sch | non-overlap gaps, early bottom-plate phase, complements |
-| damsac_ctrl | rtl/damsac_ctrl.sv | phase sequence at both clock edges, decisions, code and valid |
+| damsac_ctrl | rtl/damsac_ctrl.sv | phase sequence at both clock edges, bits registered at cycle 0, decisions, code and valid |
 | damsac | spice/damsac.spice | the whole IP with the pins above |
 
 Each leaf's xschem schematic is its one source, with the reason for each size beside the device; `make netlists` netlists them into build/xschem/, which signoff simulates, and `make svg` renders them. bias, ota, cmfb, preamp and latch are drawn with wires; the switch arrays, the capacitor array and the sampler join nets by labels with instance arrays, and the phase driver is built of one delay-stage subcell and one gated-driver subcell. Every ratioed capacitor is a separate 1 pF sky130_fd_pr__cap_mim_m3_1 instance.
@@ -118,7 +118,7 @@ The controller runs inside ngspice through d_cosim: `make cosim` builds build/co
 The design follows the charge-sharing integrator converter of "A Low-Power Reconfigurable ADC for Biomedical Sensor Interfaces", Section II. Each change, with its reason:
 
 - **1.8 V supply, not 1 V.** SKY130 loses headroom when slow and cold: at ss_1v62_0c a pMOS threshold reaches about 1.1 V, and the switches on nodes between 0.5 and 1.3 V need low-threshold devices even at 1.62 V.
-- **10 bits.** Resolution stops at 10 bits; the 12-bit mode is later work.
+- **10 bits, and a 12-bit mode.** The conversion is 10 bits at 25 kS/s. A 12-bit mode adds one clock cycle (23.5 kS/s) at today's bias and clock. The switched bias for 100 kS/s is the next step and is not built yet.
 - **Two-stage Miller fully differential OTA** in place of the class-AB stage, whose pseudo-resistor bias drifts over corners.
 - **1 pF cap_mim_m3_1 units** in place of MoM capacitors, each unit a separate instance.
 - **Preset of the OTA.** During reset and the first half cycle of ΦS the OTA inputs are held at vcm and its outputs shorted together, so that the unity-gain loop of ΦS cannot start from its 0 V state ("damsac design failures", entries 6 and 7).
@@ -131,11 +131,13 @@ Packages: the project imports only pytest from PyPI and make, g++ and rsync from
 On a fresh machine with the tools of this image (ngspice, xschem, Verilator, Magic, netgen, KLayout, signoff and sky130A under PDK_ROOT):
 
     make test       # builds everything, runs the pytest tests, signoff run on each configuration, CPU times, the datasheet, signoff/pending
-    make typ        # converts the five inputs of codes_typ at tt_1v80_27c and prints each code with its error
-    make corners    # the codes_corners inputs at every corner, the fixed-seed mismatch run and the phase-driver gaps, as one table
-    make convert VIN=-0.035 GAIN=8 BITS=10 CORNER=ss_1v62_70c   # one conversion: code, its N-bit error and the residue before each decision
+    make typ        # converts the five inputs of codes_typ at tt_1v80_27c at 10 and at 12 bits and prints each code with its error
+    make corners    # the codes_corners inputs at every corner at 10 and 12 bits, the fixed-seed mismatch run and the phase-driver gaps, as tables
+    make convert VIN=-0.035 GAIN=8 BITS=10 CORNER=ss_1v62_70c   # one conversion: code, its N-bit error and the residue before each decision (BITS 6 to 12)
     make sndr CORNER=ff_1v98_0c   # block simulations at the corner, then the model's parameters and SNDR
-    make linearity  # the long model sweep at thirty mismatch seeds, recorded in doc/linearity.rst
+    make linearity  # the long model sweep at thirty mismatch seeds, recorded in doc/linearity.rst (BITS=12: doc/linearity12.rst)
+    make yield      # the model's SNDR at 10 and 12 bits over thirty mismatch samples of its own draw at every corner, recorded in doc/yield.rst
+    make supply     # the avdd current over one conversion at tt_1v80_27c and ff_1v98_70c, recorded in doc/supply_current.csv and .png
     make datasheet  # doc/datasheet.md from the last signoff run and make linearity
     make ctrl       # the controller's Verilator testbench and Icarus reset test
     make flow       # the controller through ORFS on sky130_fd_sc_hd, with its violations and slacks
@@ -143,7 +145,7 @@ On a fresh machine with the tools of this image (ngspice, xschem, Verilator, Mag
 
 and also `make netlists cosim layout svg layout-png`, the views one by one.
 
-A VIN outside full scale at that gain (±0.8 V / GAIN), a GAIN outside 1 to 8, BITS outside 6 to 10 or an unknown CORNER stops with a clear error before anything runs. With BITS below 10 the code stays MSB-aligned, and make convert and the convert bench give the error in LSBs of the N-bit conversion. `make corners` prints each run's line as it finishes; its run recorded in "damsac runs outside CI" took 20 minutes on 8 cores. `make sndr` runs the model bench of runs/sndr.toml at one corner without mismatch (about 30 CPU seconds) and draws doc/spectrum.png; `make linearity` runs it at thirty seeds of runs/linearity.toml with a 65,536-point ramp (2.5 minutes on 8 cores) and writes doc/linearity.rst, doc/linearity.csv and doc/linearity.png; `make datasheet` builds doc/datasheet.md from the last `signoff run`.
+A VIN outside full scale at that gain (±0.8 V / GAIN), a GAIN outside 1 to 8, BITS outside 6 to 12 or an unknown CORNER stops with a clear error before anything runs. The code is MSB-aligned on code[11:0], and make convert and the convert bench give the error in LSBs of the N-bit conversion. `make corners` prints each run's line as it finishes; its run recorded in "damsac runs outside CI" took 20 minutes on 8 cores. `make sndr` runs the model bench of runs/sndr.toml at one corner without mismatch (about 30 CPU seconds) and draws doc/spectrum.png; `make linearity` runs it at thirty seeds of runs/linearity.toml with a 65,536-point ramp (2.5 minutes on 8 cores) and writes doc/linearity.rst, doc/linearity.csv and doc/linearity.png; `make datasheet` builds doc/datasheet.md from the last `signoff run`.
 
 ## Sign-off
 
@@ -159,7 +161,7 @@ While designing, one bench at one corner runs with
 
 | Bench | Deck | What it prints | Row |
 |---|---|---|---|
-| convert | benches/convert.sp | code, error_lsb, residue1 to residue10, phiin_error_fs_pct, share_left_mv, pre_peak_v, pre_low_v, power_uw for one frame | codes_typ, codes_corners, offset_mismatch, power_typ, power_stretch, own gain rows |
+| convert | benches/convert.sp | code (code[11:0]), error_lsb, residue1 to residue12 (past the last decision the last one again), phiin_error_fs_pct, share_left_mv, pre_peak_v, pre_low_v, power_uw for one frame | codes_typ, codes_corners, offset_mismatch, power_typ, power_stretch, own gain and 12-bit rows |
 | gain8 | benches/gain8.sp | two frames at -90 and +90 mV at ×8, offset_lsb, gain_error_pct | gain8_error |
 | ota_loop | benches/ota_loop.sp | Φ2 loop gain by double injection at the Cint bottom plates, outside the core, with the project's switch and preamplifier cells around it (benches/phi2_load.inc); a0_db, gbw_hz, core_current_ua | ota_pm |
 | ota_loop (core.toml) | benches/ota_loop_core.sp | the same loop with the drawn core and bias cell alone, closed switches as wires | ota_pm on the core |
@@ -168,13 +170,15 @@ While designing, one bench at one corner runs with
 | preamp_loop | benches/preamp_loop.sp | preamplifier loop with az closed, and preamp_gain | preamp_pm |
 | startup | benches/startup.sp | from 0 V with uic and a 10 µs ramp: settle_us, the common mode at the end of ΦS in frames 1 and 2, valid, first_code | startup |
 | phasedrv_check | benches/phasedrv_check.sp | non-overlap gaps, edges, delays and idle current of the phase driver | none (make corners) |
-| comparator | benches/comparator.sp | preamplifier and latch alone: pre_peak_v, pre_low_v, decision_ns, decision_errors | none (runs outside CI) |
-| halving | benches/halving.sp | halving error of C1 and C2 with their switches, on the core | none (runs/mismatch.toml, outside CI) |
-| model | model/bench.py with benches/model_frontend.sp and benches/model_loops.sp | the model's parameters, sndr_db and enob; at a vin also the transistor code and code_delta_lsb | sndr_model, sndr_stretch, model_agreement |
+| comparator | benches/comparator.sp | preamplifier and latch driven by the phase driver as in a conversion: node_over_v and node_under_v (every internal node against the rails), pre_peak_v, pre_low_v, decision_ns, decision_errors | comparator_over, comparator_under (own) |
+| halving | benches/halving.sp | decay of C1 through one share, on the core | none (runs/mismatch.toml, outside CI) |
+| halving_loop | benches/halving_loop.sp | decay of each polarity and the polarity gain, with the OTA closing the loop and the polarity cross in place | none (runs/mismatch.toml, outside CI) |
+| model | model/bench.py with benches/model_frontend.sp and benches/model_loops.sp | the model's parameters with halving_error_pct and decision_noise_uv, sndr_db and enob at 10 bits, sndr12_db and enob12 at 12 bits; at a vin also the transistor code at bits and code_delta_lsb | sndr_model, sndr_stretch, model_agreement, own halving_error, sndr12_model, model12_agreement |
 | ctrl | tools/ctrl_bench.py with tb/damsac_ctrl_tb.sv | failures of the self-checking Verilator testbench | ctrl_bench |
 | ctrl_reset | tools/ctrl_bench.py with tb/damsac_ctrl_reset_tb.sv | unknown_outputs in Icarus | ctrl_reset |
 | flow | tools/flow.py with flow/ | violations and the four slacks of the routed controller | flow_* |
 | power_blocks | benches/power_blocks.sp | each block's supply current | none (doc/power_blocks.csv, for the datasheet) |
+| supply_current | benches/supply_current.sp with tools/supply_current.py | the avdd current's mean and its peak-to-mean ratio over 10, 50 and 250 ns windows | none (make supply, for the datasheet) |
 
 Every deck drives the pins through the source impedances and edges of the pin table (benches/pins.inc), sets num_threads=1 and reltol explicitly, and loads each block with its next stage. Conversion benches start from the operating point and run one frame.
 
@@ -187,7 +191,8 @@ Every deck drives the pins through the source impedances and edges of the pin ta
 - "damsac design review findings" (doc/): each finding of the design's reviews, with its failing case, severity, fix and the run that covers it.
 - "damsac design failures" (doc/): each design failure met while building, with its cause and fix.
 - "damsac converter model" (doc/model.rst): the model's equations, where each parameter comes from, and its figures.
-- "Model linearity" (doc/linearity.rst): INL, DNL, missing codes, SNDR and ENOB of each of thirty seeds.
+- "Model linearity at 10 bits" and "at 12 bits" (doc/linearity.rst, doc/linearity12.rst): INL, DNL, missing codes, SNDR and ENOB of each of thirty seeds.
+- "Model SNDR yield" (doc/yield.rst): the model's SNDR at 10 and 12 bits, its halving error and decision noise over thirty mismatch samples at every corner.
 - doc/controller.rst and doc/flow.rst: the controller, its testbenches, and its OpenROAD flow and results.
 - doc/datasheet.md: the datasheet, generated by `make datasheet`.
 - "damsac runs outside CI" (doc/): the corner crossings, the unbalanced input pair, the reference settling at the crossings, the long mismatch runs and the conversions at other gains and resolutions.
