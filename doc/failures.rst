@@ -199,3 +199,7 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - In the controller bench's first runs at 12 bits, codes at bits 13 and 15 came out one code low, the bench looped in reset after a release with clk high, and a fault run printed 936,172 FAIL lines (about 90 MB).
      - The bench's ideal codes used 10-bit code centres, which are exact 12-bit code edges. An unplanned-reset slot and an empty pin-event slot both held the half index -1 of the cycle before cycle 0. Every check of a wrong frame sequence printed a line.
      - 12-bit code centres for every frame, resets and pin events only at half indices of 0 or more, and only the first 1,000 FAIL lines are printed while every failure is still counted.
+   * - 47
+     - Over thirty mismatch samples at tt_1v80_27c the model's fitted step charge differed between the two polarities by 0.15 mV rms, and set to its mean it would have lifted the worst 10-bit SNDR from 56.6 to 57.6 dB. Frames of forced polarities on transistors showed every step of samples 110011 and 110028 short by a constant 0.13 to 0.19 mV, in both polarities and at every step size, a charge rather than a gain or a fit artefact.
+     - The C2 reset switches leave mismatched channel charge on the two sides' plates as Phi1 opens, mostly on the bottom plates Y2, and the polarity cross dumps that difference into the summing node with the sign of the step. The share switch gives the rest. A residual offset between the summing nodes was ruled out (15 uV, and it would not follow the step's sign).
+     - A transmission gate the size of the Y2 resets shorts y2p to y2n. It closes with p1 and opens one delay stage after it (a new phase driver output, p1l), so the resets' charge is shared between the sides before the plates float. The charge falls to 0.02 to 0.09 mV in the two samples. The p1l to p2 gap is 3.8 ns at ff_1v98_0c, inside the 3 to 30 ns of the phase driver. A short on X2 as well gained nothing and would have unbalanced Cx1 and Cx2.
