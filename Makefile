@@ -135,7 +135,7 @@ linearity: build
 # Thirty mismatch samples of a draw of their own (seed 11) at every corner
 yield: build
 	signoff sim runs/yield.toml model --samples 30 --seed 11 --out $(BUILD)/signoff/yield
-	$(PYTHON) tools/yield.py $(BUILD)/signoff/yield/spec/model
+	$(PYTHON) tools/sndr_yield.py $(BUILD)/signoff/yield/spec/model
 
 # The avdd current over one conversion at tt_1v80_27c and ff_1v98_70c
 supply: build
