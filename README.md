@@ -184,7 +184,20 @@ Every deck drives the pins through the source impedances and edges of the pin ta
 
 ## Tests
 
-`make test` runs tests/ with pytest: the request checks, N-bit error and output parsing of tools/convert.py (known answers at 6 and 10 bits, a factor of 2, a swapped sign, the bench's own error expression, missing and garbled runs, which must fail), tools/runtimes.py (known times in either order, mismatch runs kept apart, a log without a time, an empty folder) and tools/pexcaps.py (a cut-down extracted netlist in tests/cases/, signs kept, units, a garbled value, a missing net or file). The planted faults are [[fault]] entries that signoff applies to a copy: tests/faults/startup_no_bias.patch (the core's nbias tied to avss, aimed at startup), tests/faults/startup_bias_swap.patch (nbias and pbias swapped at the core), and tests/faults/layout_open_via.patch (a via2 left out under the OTA's tail, aimed at LVS of the core). tools/ctrl_bench.py, tools/flow.py and tools/datasheet.py have their own tests (garbled, missing and repeated figures, known reports). tests/test_model.py holds the model's known answers: an ideal 10-bit quantiser of a -1 dBFS sine gives 60.96 dB, half the amplitude 6 dB less, a swapped sign the same SNDR, an incoherent tone and a garbled record fail; at zero error the model gives the hand-computed codes of the codes_typ inputs, a known halving error gives its closed-form DNL at the MSB, and the step fit recovers a known ratio and charges; missing or garbled simulation output fails. Two more planted faults come with this work: tests/faults/ctrl_decision_bit.patch (each decision stored one bit low) aimed at ctrl_bench, and tests/faults/model_c2_small.patch (both C2 units drawn 0.72% small, which LVS passes) aimed at sndr_model. The CI run caught all five: four in signoff/damsac.toml and the layout fault in signoff/core.toml.
+`make test` runs tests/ with pytest: the request checks, N-bit error and output parsing of tools/convert.py (known answers at 6, 10 and 12 bits on the MSB-aligned code[11:0], a factor of 2, a swapped sign, the bench's own error expression, missing and garbled runs, which must fail), tools/runtimes.py (known times in either order, mismatch runs kept apart, a log without a time, an empty folder) and tools/pexcaps.py (a cut-down extracted netlist in tests/cases/, signs kept, units, a garbled value, a missing net or file). tests/test_supply.py checks the supply-current figures against a known square pulse (its 10, 50 and 250 ns peaks, twice the charge, a reversed sign, a missing, garbled or too short record) and the yield records (the lowest sample in either order, a garbled or missing run). tools/ctrl_bench.py, tools/flow.py and tools/datasheet.py have their own tests (garbled, missing and repeated figures, known reports). tests/test_model.py holds the model's known answers: an ideal 10-bit quantiser of a -1 dBFS sine gives 60.96 dB and the ideal 12-bit model 73.0 dB, half the amplitude 6 dB less, a swapped sign the same SNDR, an incoherent tone and a garbled record fail; at zero error the model gives the hand-computed codes of the codes_typ inputs and matches an ideal 12-bit quantiser, a known halving error gives its closed-form DNL at the MSB, the step fit recovers a known ratio and charges, and the error budget of tools/noise_budget.py gives quantization alone for an ideal converter and a known decision noise back; missing or garbled simulation output fails.
+
+The planted faults are [[fault]] entries that signoff applies to a copy, each a patch in tests/faults/ whose first lines say that it is a deliberate test bug:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_no_bias | the core's nbias pin tied to avss at the top level | startup |
+| startup_bias_swap | the core's nbias and pbias pins swapped at the top level | startup |
+| ctrl_decision_bit | each decision stored one bit low | ctrl_bench |
+| ctrl_frame_12bit | the frame left at 16 cycles at 12 bits, so the twelfth decision, the code and valid never come | ctrl_bench |
+| model_c2_small | both C2 units drawn 0.72% small, which LVS passes | halving_error (the model's halving ratio) |
+| layout_open_via | a via2 left out under the OTA's tail | LVS of the core (signoff/core.toml) |
+
+model_c2_small was aimed at sndr_model before the halving_error row existed. It now reruns the five nominal model runs of that row, not the twenty-five sampled runs of sndr_model, and its figure is the one that the slip moves first.
 
 ## Documents
 
