@@ -190,7 +190,7 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
    * - 44
      - At ff_1v98_70c the avdd current over 50 ns windows reached 1.68 times its 14.1 uA mean, 3.2 times over 10 ns and 424 uA at its peak (supply_current bench), with the largest excursions at the decisions whose residues were smallest.
      - Each decision of the StrongARM draws 0.13 pC from avdd within about 10 ns, and up to 0.42 pC when its input is small and it regenerates slowly, with both branches conducting. A faster strobe inverter took the 50 ns peak only to 1.54 times, and a current-starved tail to 2.24 times, since it lengthened the regeneration.
-     - The latch runs from its own node behind a kit resistor (res_high_po, about 40 kOhm) with 8 pF of MIM to avss, so each decision's charge reaches avdd spread over about a microsecond. The 50 ns peak falls to 1.11 times the mean at ff_1v98_70c and the latch's supply dips by at most 63 mV.
+     - The latch runs from its own node behind a kit resistor (res_high_po, about 35 kOhm) with 8 pF of MIM to avss, so each decision's charge reaches avdd spread over about a microsecond. The 50 ns peak falls to 1.11 times the mean at ff_1v98_70c and the latch's supply dips by at most 63 mV.
    * - 45
      - The bias cell drew 2.23 uA beside ibias at tt_1v80_27c against its 2 uA budget.
      - A second nMOS diode, fed by a copy of the pMOS reference, set nbias apart from the ibias pin, and carried the same 1.1 uA as the ibias diode.

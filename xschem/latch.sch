@@ -218,11 +218,11 @@ C {devices/iopin.sym} -1300 140 0 1 {name=p5 lab=avdd}
 N -1300 140 -1200 140 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -1200 170 0 0 {name=R1 L=37.5 model=res_high_po_0p35 mult=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1220 170 0 0 {name=l97 sig_type=std_logic lab=avss}
-T {about 40 kOhm: with the 8 pF below,
-a 0.4 us reservoir, so each decision's
+T {about 35 kOhm: with the 8 pF below,
+a 0.3 us reservoir, so each decision's
 0.1 to 0.4 pC reaches avdd spread over
-a microsecond (0.4 uA, 16 mV droop
-per 0.1 pC), not in the 10 ns it takes} -1170 230 0 0 0.2 0.2 {layer=13}
+a microsecond (12 mV droop per 0.1 pC),
+not in the 10 ns that the latch takes} -1170 230 0 0 0.2 0.2 {layer=13}
 N -1200 200 -1040 200 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1040 230 0 0 {name=C4 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -920 230 0 0 {name=C5 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}

@@ -128,7 +128,7 @@ Each analog block's avdd is fed through its own 0 V source from one supply in be
 
 ### 5.5 Supply current
 
-The analog supply current over one 10-bit conversion of +10 mV, averaged over 10 ns, comes from benches/supply_current.sp at tt_1v80_27c and ff_1v98_70c (`make supply`, extracted core). Its largest excursions were the latch's decisions, 0.13 pC each and up to 0.42 pC for a small input. The latch therefore runs from its own node behind a kit resistor of about 40 kΩ and 8 pF of MIM, which spreads each decision's charge over about a microsecond.
+The analog supply current over one 10-bit conversion of +10 mV, averaged over 10 ns, comes from benches/supply_current.sp at tt_1v80_27c and ff_1v98_70c (`make supply`, extracted core). Its largest excursions were the latch's decisions, 0.13 pC each and up to 0.42 pC for a small input. The latch therefore runs from its own node behind a kit resistor of about 35 kΩ and 8 pF of MIM, which spreads each decision's charge over about a microsecond.
 
 {{supply}}
 
