@@ -73,7 +73,7 @@ Blatn   lat_n 0 v=v(rest)-v(ldiff)/2
 +       avdd avss dvdd dvss
 Xphase  dvss dvss c_az dvss dvss c_conv dvss dvss dvss dvss c_strb
 +       pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb
-+       p1l p1lb dvdd dvss phasedrv
++       dvdd dvss phasedrv
 Xpreamp inp inn vcm az azb conv convb pre_p pre_n nbias pbias avdd avss preamp
 Xlatch  pre_p pre_n strb comp avdd avss latch
 * conv and convb also drive the sampler's 16 and the integrator switches' 2

@@ -59,7 +59,7 @@ Rp2ab p2ab_src p2ab 100
 * divider, in the drawn core
 Xcore   ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n y2p y2n vcm ibias pbias avdd avss core
 Xrefsw  vrefp vrefn vcm x1p x1n x2p x2n y2p y2n sump sumn sl slb p1 p1b p2 p2b p2a p2ab p2s p2sb
-+       p1 p1b avdd avss refsw
++       avdd avss refsw
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ Vp2s c_p2s dvss pwl(0n 0 1800n 0 1801n {dvdd} 2200n {dvdd} 2201n 0)
 Vstrb c_strb dvss pwl(0n 0 1400n 0 1401n {dvdd} 1800n {dvdd} 1801n 0 2200n 0 2201n {dvdd} 2600n {dvdd} 2601n 0 3000n 0 3001n {dvdd} 3400n {dvdd} 3401n 0)
 
 * phase driver
-Xdrv c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb p1l p1lb dvdd dvss phasedrv
+Xdrv c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb dvdd dvss phasedrv
 
 * switch gate loads
 Cest_pre   pre   dvss 100f
@@ -46,8 +46,6 @@ Cest_conv  conv  dvss 150f
 Cest_convb convb dvss 150f
 Cest_p1    p1    dvss 100f
 Cest_p1b   p1b   dvss 100f
-Cest_p1l   p1l   dvss 100f
-Cest_p1lb  p1lb  dvss 100f
 Cest_p2    p2    dvss 100f
 Cest_p2b   p2b   dvss 100f
 Cest_p2a   p2a   dvss 100f
@@ -61,7 +59,7 @@ Cest_strb  strb  dvss 100f
 
 .control
 set num_threads=1
-save dvdd Vdd#branch c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb p1l p1lb
+save dvdd Vdd#branch c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb
 run
 
 let supply = v(dvdd)[0]
@@ -135,7 +133,7 @@ let gap_p2_p1_ns = 1e9
 foreach step 1 2 3 4
   if $step = 1
     set td = 1800n
-    set opening = ( p1 p1l att )
+    set opening = ( p1 att )
     set closing = ( p2 p2s )
   end
   if $step = 2
@@ -145,7 +143,7 @@ foreach step 1 2 3 4
   end
   if $step = 3
     set td = 2600n
-    set opening = ( p1 p1l )
+    set opening = ( p1 )
     set closing = ( p2 p2a )
   end
   if $step = 4
@@ -184,7 +182,7 @@ end
 * complement. Delays run from the input's 50% point to the output's.
 let edge_max_ns = 0
 let skew_max_ns = 0
-foreach x pre se sl az ug att conv p1 p1l p2 p2a p2s
+foreach x pre se sl az ug att conv p1 p2 p2a p2s
   let a = 1
   let b = 1
   let c = 1

@@ -202,4 +202,4 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
    * - 47
      - Over thirty mismatch samples at tt_1v80_27c the model's fitted step charge differed between the two polarities by 0.15 mV rms, and set to its mean it would have lifted the worst 10-bit SNDR from 56.6 to 57.6 dB. Frames of forced polarities on transistors showed every step of samples 110011 and 110028 short by a constant 0.13 to 0.19 mV, in both polarities and at every step size, a charge rather than a gain or a fit artefact.
      - The C2 reset switches leave mismatched channel charge on the two sides' plates as Phi1 opens, mostly on the bottom plates Y2, and the polarity cross dumps that difference into the summing node with the sign of the step. The share switch gives the rest. A residual offset between the summing nodes was ruled out (15 uV, and it would not follow the step's sign).
-     - A transmission gate the size of the Y2 resets shorts y2p to y2n. It closes with p1 and opens one delay stage after it (a new phase driver output, p1l), so the resets' charge is shared between the sides before the plates float. The charge falls to 0.02 to 0.09 mV in the two samples. The p1l to p2 gap is 3.8 ns at ff_1v98_0c, inside the 3 to 30 ns of the phase driver. A short on X2 as well gained nothing and would have unbalanced Cx1 and Cx2.
+     - Open. A transmission gate that shorted y2p to y2n, closed with p1 and opened one delay stage after it (a new phase driver output), cut the charge to 0.02 to 0.09 mV in those two samples and lifted the worst 10-bit SNDR of thirty samples at tt_1v80_27c from 56.63 to 57.20 dB, and at ff_1v98_70c from 56.13 to 56.98 dB. At ss_1v62_0c and ss_1v62_70c, though, two samples fell, one to 54.65 dB with a halving error of -0.16% and a step misfit of 26 uV, so the short was taken out again. The model without mismatch was unchanged at every corner. The cause of the loss at the slow corners was not found.

@@ -48,8 +48,6 @@ C {devices/opin.sym} -200 270 0 0 {name=p33 lab=p2ab}
 C {devices/opin.sym} -200 300 0 0 {name=p34 lab=p2s}
 C {devices/opin.sym} -200 330 0 0 {name=p35 lab=p2sb}
 C {devices/opin.sym} -200 360 0 0 {name=p36 lab=strb}
-C {devices/opin.sym} -200 390 0 0 {name=p37 lab=p1l}
-C {devices/opin.sym} -200 420 0 0 {name=p38 lab=p1lb}
 
 T {delay lines, two stages each} 60 -120 0 0 0.3 0.3 {layer=8}
 N 60 0 140 0 {}
@@ -109,15 +107,14 @@ N 680 -20 740 -20 {}
 N 680 20 740 20 {}
 N 860 -20 920 -20 {}
 N 860 20 920 20 {}
-C {devices/lab_pin.sym} 680 -20 0 0 {name=l20 lab=t1_p1,c_pre,c_s,s_late,c_az,c_ug,c_att,c_conv,c_p1,c_p2,c_p2a,c_p2s}
-C {devices/lab_pin.sym} 680 20 0 0 {name=l21 lab=t2_p1,t2_pre,t2_s,t2_s,t2_az,t2_ug,t2_att,t2_conv,t2_p1,t2_p2,t2_p2,t2_p2}
-C {phaseout.sym} 800 0 0 0 {name=XO[11:0]}
+C {devices/lab_pin.sym} 680 -20 0 0 {name=l20 lab=c_pre,c_s,s_late,c_az,c_ug,c_att,c_conv,c_p1,c_p2,c_p2a,c_p2s}
+C {devices/lab_pin.sym} 680 20 0 0 {name=l21 lab=t2_pre,t2_s,t2_s,t2_az,t2_ug,t2_att,t2_conv,t2_p1,t2_p2,t2_p2,t2_p2}
+C {phaseout.sym} 800 0 0 0 {name=XO[10:0]}
 C {devices/lab_pin.sym} 800 -60 0 0 {name=l22 lab=dvdd}
 C {devices/lab_pin.sym} 800 60 0 0 {name=l23 lab=dvss}
-C {devices/lab_pin.sym} 920 -20 0 1 {name=l24 lab=p1l,pre,se,sl,az,ug,att,conv,p1,p2,p2a,p2s}
-C {devices/lab_pin.sym} 920 20 0 1 {name=l25 lab=p1lb,preb,seb,slb,azb,ugb,attb,convb,p1b,p2b,p2ab,p2sb}
-T {edges under 1 ns into 150 fF of switch gates;
-p1l rises with p1 and falls one stage after it} 700 90 0 0 0.2 0.2 {layer=13}
+C {devices/lab_pin.sym} 920 -20 0 1 {name=l24 lab=pre,se,sl,az,ug,att,conv,p1,p2,p2a,p2s}
+C {devices/lab_pin.sym} 920 20 0 1 {name=l25 lab=preb,seb,slb,azb,ugb,attb,convb,p1b,p2b,p2ab,p2sb}
+T {edges under 1 ns into 150 fF of switch gates} 700 90 0 0 0.2 0.2 {layer=13}
 
 T {strobe buffer} 60 540 0 0 0.3 0.3 {layer=8}
 N 20 640 60 640 {}

@@ -7,10 +7,10 @@ E {}
 T {------------------------------------------------------------------
 refsw.sch   reference divider and polarity switches
 ------------------------------------------------------------------} -460 -330 0 0 0.4 0.4 {layer=4}
-L 4 -520 -380 2300 -380 {}
-L 4 -520 1780 2300 1780 {}
+L 4 -520 -380 1660 -380 {}
+L 4 -520 1780 1660 1780 {}
 L 4 -520 -380 -520 1780 {}
-L 4 2300 -380 2300 1780 {}
+L 4 1660 -380 1660 1780 {}
 
 T {Ports} -460 -200 0 0 0.3 0.3 {layer=8}
 C {devices/ipin.sym} -300 -120 0 0 {name=p1 lab=vrefp}
@@ -34,8 +34,6 @@ C {devices/ipin.sym} -300 600 0 0 {name=p18 lab=p2a}
 C {devices/ipin.sym} -300 640 0 0 {name=p19 lab=p2ab}
 C {devices/ipin.sym} -300 680 0 0 {name=p20 lab=p2s}
 C {devices/ipin.sym} -300 720 0 0 {name=p21 lab=p2sb}
-C {devices/ipin.sym} -300 760 0 0 {name=p40 lab=p1l}
-C {devices/ipin.sym} -300 800 0 0 {name=p41 lab=p1lb}
 C {devices/iopin.sym} -300 780 0 1 {name=p22 lab=avdd}
 C {devices/iopin.sym} -300 820 0 1 {name=p23 lab=avss}
 
@@ -263,25 +261,3 @@ N 1000 1710 1000 1730 {}
 C {devices/lab_pin.sym} 1000 1730 0 1 {name=l84 sig_type=std_logic lab=avss}
 T {8 fF on every plate, equal on X1
 and X2, until the block is drawn} 1300 1650 0 0 0.2 0.2 {layer=13}
-
-T {Y2 short} 1760 630 0 0 0.3 0.3 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=MNshy L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1780 800 0 0 {name=l90 sig_type=std_logic lab=p1l}
-C {devices/lab_pin.sym} 1820 800 0 1 {name=l91 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 800 2 0 {name=MPshy L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2140 800 0 1 {name=l92 sig_type=std_logic lab=p1lb}
-C {devices/lab_pin.sym} 2100 800 0 0 {name=l93 sig_type=std_logic lab=avdd}
-N 1820 750 1820 770 {}
-N 2100 750 2100 770 {}
-N 1820 830 1820 850 {}
-N 2100 830 2100 850 {}
-N 1820 750 2100 750 {}
-N 1820 850 2100 850 {}
-C {devices/lab_pin.sym} 2100 750 0 1 {name=l94 sig_type=std_logic lab=y2p}
-C {devices/lab_pin.sym} 2100 850 0 1 {name=l95 sig_type=std_logic lab=y2n}
-T {the size of the Y2 resets; closed with
-p1 and opened one delay stage after it,
-so the two resets' mismatched channel
-charge is shared between the sides and
-the polarity cross finds no difference
-to turn into a step error} 1760 890 0 0 0.2 0.2 {layer=13}

@@ -99,11 +99,11 @@ The drawn core is 205 × 177 µm (core.area_um2 = 36,288 µm²), with the bias c
 | caparray | xschem/caparray.sch | C1±, C2±, Cint±, Coff± (1 pF each) and 16 dummies |
 | core | spice/core.spice, layout/core.tcl | ota, cmfb and caparray, drawn as one cell |
 | sampler | xschem/sampler.sch | 8 Cvar units a side in groups 1, 1, 2, 4, bottom-plate switches, gain decode, attach switches |
-| refsw | xschem/refsw.sch | switches of X1 and X2, the Φ2 polarity cross, and the short that shares the Y2 resets' charge between the sides |
+| refsw | xschem/refsw.sch | switches of X1 and X2 and the Φ2 polarity cross |
 | intsw | xschem/intsw.sch | Cint reset, Coff and unity-gain switches, and the preset |
 | preamp | xschem/preamp.sch | two-stage comparator preamplifier with input offset storage, its middle nodes held from the moment az opens |
 | latch | xschem/latch.sch | StrongARM latch with a pMOS input pair and a NAND output latch, on its own supply node behind a kit resistor and 8 pF |
-| phasedrv | xschem/phasedrv.sch, delaystage.sch, phaseout.sch | non-overlap gaps, early bottom-plate phase, the late-opening Φ1 of the Y2 short (p1l), complements |
+| phasedrv | xschem/phasedrv.sch, delaystage.sch, phaseout.sch | non-overlap gaps, early bottom-plate phase, complements |
 | damsac_ctrl | rtl/damsac_ctrl.sv | phase sequence at both clock edges, bits registered at cycle 0, decisions, code and valid |
 | damsac | spice/damsac.spice | the whole IP with the pins above |
 
