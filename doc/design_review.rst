@@ -144,7 +144,7 @@ The landing that completed the specification was read as a designer reads it: th
    * - 20
      - The 10-bit model SNDR met 56 dB with 0.17 dB to spare over the five samples of sndr_model, and another draw of thirty samples at ff_1v98_70c gave two below 56 dB.
      - high
-     - The halving error was cut at its cause (finding 26), and the decision noise from 295 to 259 uV at tt_1v80_27c by 15 fF on each preamplifier output, which narrows the noise bandwidth at the strobe within the 100 ns time constant. YIELD_RESULT
+     - The halving error was cut at its cause (finding 26), and the decision noise from 295 to 259 uV at tt_1v80_27c by 15 fF on each preamplifier output, which narrows the noise bandwidth at the strobe within the 100 ns time constant. Thirty samples of a draw of the project's own (``make yield``, seed 11) now give 56.13 to 58.25 dB at 10 bits over the five corners, the worst at ff_1v98_70c, where the same draw gave 56.00 dB before the changes. Every sample reaches 56 dB, but 13 of the 150 fall short of the 1 dB of margin asked for. The largest remaining loss is a step charge that the C2 reset switches leave under mismatch ("damsac design failures", entry 47). Its cure at tt_1v80_27c and the fast corners lost up to 2.3 dB at the slow corners and was taken out, so the margin stays open in signoff/pending.
      - Row sndr_model. The thirty-sample run of every corner, outside CI, is in "Model SNDR yield" (``make yield``).
    * - 21
      - The avdd current at ff_1v98_70c reached 1.58 times its mean over 50 ns windows, and no figure of the project showed the supply current.
