@@ -116,7 +116,7 @@ def write_rst(records, path, corner, bits=10):
         "2. Each seed",
         "------------",
         "",
-        "Every seed of the run is listed, whether or not it meets the specification's figures.",
+        "Every seed of the run is listed, whether or not it meets the figures above.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
