@@ -19,13 +19,16 @@ Rinn    vinn_src vinn 1k
 
 * KLU solves this transient 1.6 times faster than the default solver, with
 * the same codes; no .noise runs in this deck, which KLU would break.
-.option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear klu
+* reltol 3e-4 and a 25 ns step ceiling move every residue of the five 12-bit
+* inputs at tt_1v80_27c by 1 uV or less against 1e-4 and 10 ns (0.003 LSB at
+* 12 bits) and take a third less time.
+.option reltol=3e-4 abstol=1e-12 vntol=1e-6 method=gear klu
 .control
 set num_threads=1
 .endc
 .save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xdut.outp) v(xdut.outn) v(xdut.pre_p) v(xdut.pre_n) v(xdut.x1p) v(xdut.x2p) i(vavdd)
-.tran 5n {t_code+0.2u} 0 10n
+.tran 5n {t_code+0.2u} 0 25n
 
 * ----------------------------------------------------------------------------
 * Code

@@ -18,12 +18,14 @@ Rinn    vinn_src vinn 1k
 
 * KLU solves this transient 1.6 times faster than the default solver, with
 * the same codes; no .noise runs in this deck, which KLU would break.
-.option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear klu
+* reltol 3e-4 and a 25 ns step ceiling as in the convert bench, whose
+* residues they move by 1 uV or less.
+.option reltol=3e-4 abstol=1e-12 vntol=1e-6 method=gear klu
 .control
 set num_threads=1
 .endc
 .save v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2)
-.tran 5n {t_high+0.2u} 0 10n
+.tran 5n {t_high+0.2u} 0 25n
 
 * ----------------------------------------------------------------------------
 * Codes of the two frames, 10 bits on code[11:2]

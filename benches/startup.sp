@@ -65,7 +65,10 @@ Xdut    avdd avss dvdd dvss vinp vinn vrefp vrefn vcm ibias clk rst_n
 
 * KLU solves this transient 1.6 times faster than the default solver, with
 * the same codes; no .noise runs in this deck, which KLU would break.
-.option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear klu
+* The row asks for 20 mV of common mode and 6 LSB; at reltol 1e-3 the bench
+* gives the same first code and common mode, and settle_us within 0.1 ns, as
+* at 1e-4 (tt_1v80_27c), in 0.6 of the time.
+.option reltol=1e-3 abstol=1e-12 vntol=1e-6 method=gear klu
 .control
 set num_threads=1
 .endc

@@ -124,7 +124,7 @@ The design follows the charge-sharing integrator converter of "A Low-Power Recon
 - **Preset of the OTA.** During reset and the first half cycle of ΦS the OTA inputs are held at vcm and its outputs shorted together, so that the unity-gain loop of ΦS cannot start from its 0 V state ("damsac design failures", entries 6 and 7).
 - **Cvar detached after Φin.** The sampling capacitors leave the summing node once their charge is on Cint, so that the reference steps settle equally at every gain (design review finding 11).
 
-Packages: the project imports only pytest from PyPI and make, g++ and rsync from Debian, all of which were served. No package was replaced.
+Packages: the project imports only pytest, numpy and matplotlib from PyPI and make, g++ and rsync from Debian, all of which were served. No package was replaced.
 
 ## Commands
 
