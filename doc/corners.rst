@@ -270,7 +270,7 @@ The first landing's conversion at x5 had come out 7.9 LSB low, and the specifica
 7. make corners
 ===============
 
-``make corners`` (tools/corners.py) ran the five inputs of codes_corners at the five corners, the ten fixed-seed samples of offset_mismatch at tt_1v80_27c and the phase-driver check at the five corners, one ``signoff sim`` each, on the extracted core, and took 20 minutes on 8 cores (the mismatch job then ran on one core; it now starts first on several). Its table:
+The run below was made on the design before the repairs of design review findings 19 to 22 and 26 and before the 12-bit mode; ``make corners`` was not run again on the present design, whose conversions at every corner at 10 and 12 bits are those of the CI run's codes_corners and codes12_corners rows (README, Results). ``make corners`` (tools/corners.py) ran the five inputs of codes_corners at the five corners, the ten fixed-seed samples of offset_mismatch at tt_1v80_27c and the phase-driver check at the five corners, one ``signoff sim`` each, on the extracted core, and took 20 minutes on 8 cores (the mismatch job then ran on one core; it now starts first on several). Its table:
 
 .. list-table::
    :header-rows: 1

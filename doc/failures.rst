@@ -203,3 +203,7 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - Over thirty mismatch samples at tt_1v80_27c the model's fitted step charge differed between the two polarities by 0.15 mV rms, and set to its mean it would have lifted the worst 10-bit SNDR from 56.6 to 57.6 dB. Frames of forced polarities on transistors showed every step of samples 110011 and 110028 short by a constant 0.13 to 0.19 mV, in both polarities and at every step size, a charge rather than a gain or a fit artefact.
      - The C2 reset switches leave mismatched channel charge on the two sides' plates as Phi1 opens, mostly on the bottom plates Y2, and the polarity cross dumps that difference into the summing node with the sign of the step. The share switch gives the rest. A residual offset between the summing nodes was ruled out (15 uV, and it would not follow the step's sign).
      - Open. A transmission gate that shorted y2p to y2n, closed with p1 and opened one delay stage after it (a new phase driver output), cut the charge to 0.02 to 0.09 mV in those two samples and lifted the worst 10-bit SNDR of thirty samples at tt_1v80_27c from 56.63 to 57.20 dB, and at ff_1v98_70c from 56.13 to 56.98 dB. At ss_1v62_0c and ss_1v62_70c, though, two samples fell, one to 54.65 dB with a halving error of -0.16% and a step misfit of 26 uV, so the short was taken out again. The model without mismatch was unchanged at every corner. The cause of the loss at the slow corners was not found.
+   * - 48
+     - The first CI run with the 12-bit rows took 35.3 minutes on 8 cores, over the 30 minutes that CI is given: 22.6 minutes for the rows and 10.5 for the planted faults.
+     - The 25 conversions of codes12_corners and the 12-bit transistor conversions of model12_agreement added about 40 minutes of CPU time, and each startup fault reruns its five corners one after another, about 2 minutes each.
+     - The convert and gain8 benches run at reltol 3e-4 with a 25 ns step ceiling, which moved every residue of the five 12-bit conversions at tt_1v80_27c by 1 uV or less and left the codes the same, and the startup bench at reltol 1e-3, which left its first code and common mode the same. The model's step fit keeps reltol 1e-4, since at 3e-4 its halving error moved by up to 0.0012%. The next CI run took 24.0 minutes, with the same verdicts and every row's worst figure the same.

@@ -60,57 +60,159 @@ kT/C noise is drawn from a fixed seed at each sampling event with its own weight
 3. Results
 ----------
 
-SNDR is taken from a coherent -1 dBFS tone of 163 cycles in 4,096 codes (994.9 Hz at 25 kS/s), unwindowed, and ENOB is (SNDR - 1.76)/6.02.
+SNDR is taken from a coherent -1 dBFS tone of 163 cycles in 4,096 codes (994.9 Hz at 25 kS/s), unwindowed, and ENOB is (SNDR - 1.76)/6.02. The same run gives the SNDR at 10 and at 12 bits from the same parameters and noise.
 
-Without mismatch (``make sndr CORNER=...``, one run at each corner, runs/sndr.toml) the model gives the figures below.
+Without mismatch, the five nominal model runs of the CI run (those of row halving_error, one at each corner, on the extracted core) give the figures below. ``make sndr CORNER=...`` (runs/sndr.toml) makes the same run at one corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - SNDR (dB)
+     - SNDR at 10 bits (dB)
+     - SNDR at 12 bits (dB)
      - Halving error (%)
      - Step misfit (uV rms)
      - Decision noise (uV rms)
    * - tt_1v80_27c
-     - 57.49
-     - -0.051
-     - 7.1
-     - 295
+     - 57.92
+     - 60.01
+     - -0.0047
+     - 0.33
+     - 258
    * - ss_1v62_0c
-     - 57.83
-     - -0.049
-     - 6.7
-     - 266
+     - 58.20
+     - 60.36
+     - -0.0072
+     - 0.11
+     - 235
    * - ss_1v62_70c
-     - 57.32
-     - -0.046
-     - 6.5
-     - 306
+     - 57.61
+     - 59.55
+     - -0.0033
+     - 0.37
+     - 266
    * - ff_1v98_0c
-     - 57.48
-     - -0.060
-     - 8.4
-     - 294
+     - 57.93
+     - 60.24
+     - -0.0071
+     - 0.19
+     - 258
    * - ff_1v98_70c
-     - 57.00
-     - -0.055
-     - 8.2
-     - 333
+     - 57.46
+     - 59.42
+     - -0.0017
+     - 0.49
+     - 290
 
-With mismatch, the five samples of sndr_model at each corner give 56.17 to 57.72 dB in the CI run, the worst at ff_1v98_70c, sample 1, so sndr_model is met with 0.17 dB to spare. The thirty seeds of ``make linearity`` at tt_1v80_27c give 56.03 dB at the worst. The decision noise, the OTA's thermal noise at the integrator output as the preamplifier passes it, is the largest term after quantization: without it a sample at ff_1v98_70c gained 0.6 dB. The stretch row's 59 dB would need it, and the step charges, much smaller.
+With mismatch, the five samples of sndr_model at each corner give 56.25 to 58.14 dB at 10 bits in the CI run, the worst at ss_1v62_0c, sample 1, and 56.91 to 60.33 dB at 12 bits (row sndr12_model, 9 of 25 samples under its 59 dB). Thirty samples of the project's own draw at every corner (``make yield``, outside CI, "Model SNDR yield") give 56.13 to 58.25 dB at 10 bits and 56.75 to 60.56 dB at 12 bits. The thirty seeds of ``make linearity`` at tt_1v80_27c give 56.97 dB at the worst at 10 bits, and ``make linearity BITS=12`` 58.17 dB at 12 bits ("Model linearity at 10 bits" and "at 12 bits").
 
-The thirty seeds of the longer run are in doc/linearity.rst (``make linearity``).
+Before the repairs of design review findings 20 and 26 the nominal runs read a halving error of -0.046 to -0.060% and a decision noise of 266 to 333 uV, and gave 57.00 to 57.83 dB at 10 bits. The halving error was a coupling in the array, cut by a shield ("damsac design failures", entry 42). The decision noise, the OTA's thermal noise at the integrator output as the preamplifier passes it at the strobe, was cut by 15 fF on each preamplifier output, which narrows the preamplifier's noise bandwidth at the strobe while its time constant stays within 100 ns.
+
+Error budget. tools/noise_budget.py splits the error of each nominal run into quantization, kT/C noise, decision noise and the static error of the fitted parameters (the halving error, the step charges and the offsets), each in uV rms at the integrator output and each as what it adds to quantization alone; the total is the model's. On the five nominal runs of the CI run (``tools/noise_budget.py`` with their run folders) it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bits
+     - Quantization
+     - kT/C
+     - Decision
+     - Static
+     - Total
+     - SNDR (dB)
+   * - tt_1v80_27c
+     - 10
+     - 452
+     - 378
+     - 253
+     - 88
+     - 641
+     - 57.92
+   * - tt_1v80_27c
+     - 12
+     - 113
+     - 448
+     - 230
+     - 72
+     - 504
+     - 60.01
+   * - ss_1v62_0c
+     - 10
+     - 452
+     - 358
+     - 236
+     - 90
+     - 620
+     - 58.20
+   * - ss_1v62_0c
+     - 12
+     - 113
+     - 425
+     - 216
+     - 82
+     - 483
+     - 60.36
+   * - ss_1v62_70c
+     - 10
+     - 452
+     - 407
+     - 259
+     - 83
+     - 664
+     - 57.61
+   * - ss_1v62_70c
+     - 12
+     - 113
+     - 479
+     - 236
+     - 66
+     - 531
+     - 59.55
+   * - ff_1v98_0c
+     - 10
+     - 452
+     - 358
+     - 253
+     - 85
+     - 640
+     - 57.93
+   * - ff_1v98_0c
+     - 12
+     - 113
+     - 425
+     - 230
+     - 70
+     - 490
+     - 60.24
+   * - ff_1v98_70c
+     - 10
+     - 452
+     - 407
+     - 284
+     - 76
+     - 675
+     - 57.46
+   * - ff_1v98_70c
+     - 12
+     - 113
+     - 479
+     - 254
+     - 62
+     - 539
+     - 59.42
+
+At 10 bits quantization is the largest term and kT/C the next. At 12 bits the kT/C noise of the 1 pF units (425 to 479 uV) is the largest term, and the decision noise the next (it adds 216 to 254 uV; its rms at the decision is 235 to 290 uV). The 12-bit SNDR that the noise allows was read from the model with each nominal run's capacitors, temperature and decision noise and no static error (the same tone and noise seed): 60.12 dB at tt_1v80_27c, 59.53 dB at ss_1v62_70c and 59.45 dB at ff_1v98_70c. A sample's static error (step charges and the random halving error, sigma 0.018%) takes it lower, which is why sndr12_model is recorded as out of reach (its three attempts are in doc/attempts/). With the decision noise set to 150 uV in the same runs, the 12-bit SNDR would rise by only 0.47 dB at tt_1v80_27c, 0.44 dB at ss_1v62_70c and 0.51 dB at ff_1v98_70c, since the kT/C noise remains; the 2.5 dB once estimated for that cut assumed a smaller kT/C term. More would need larger capacitor units.
 
 4. Agreement with the transistors
 ---------------------------------
 
-At each corner and each input of model_agreement the model bench also converts the input on transistors with the extracted core, as the convert bench does, and prints the model's noiseless code less the transistor code. In the CI run the model's code equals the transistor code at 18 of the 25 points and differs by one code at the others: +1 at -0.70 V, which lies on a code edge, at every corner, and -1 at +10 mV (tt_1v80_27c and ff_1v98_70c) and at +0.75 V (ff_1v98_0c and ff_1v98_70c). model_agreement allows 2 LSB.
+At each corner and each input of model_agreement the model bench also converts the input on transistors with the extracted core, as the convert bench does, and prints the model's noiseless code less the transistor code. In the CI run the model's code equals the transistor code at all 25 points (model_agreement allows 2 LSB). At 12 bits (model12_agreement, tt_1v80_27c) the codes are equal at four inputs and the model is one code high at -0.3508 V, against a limit of 4 LSB.
 
 5. Planted fault
 ----------------
 
-tests/faults/model_c2_small.patch draws both C2 units 22.12 um square instead of 22.2 um, inside the 1% on capacitor area that LVS allows, and its [[fault]] entry reruns sndr_model on the patched copy. In a patched copy at ff_1v98_70c the model bench read a halving error of +0.30% and gave 53.01 dB, against 57.00 dB (runs/sndr.toml). The first draft drew the units 22.0 um square, and LVS failed on their 1.8% smaller area.
+tests/faults/model_c2_small.patch draws both C2 units 22.12 um square instead of 22.2 um, inside the 1% on capacitor area that LVS allows, and its [[fault]] entry reruns the row halving_error on the patched copy. In the CI run the model read a halving error of +0.343 to +0.350% at the five corners, against a limit of 0.025%, so the fault was caught. The first draft drew the units 22.0 um square, and LVS failed on their 1.8% smaller area. Before the halving_error row existed, the fault was aimed at sndr_model, and a patched copy at ff_1v98_70c gave 53.01 dB.
 
 6. How the step fit was found
 -----------------------------

@@ -30,47 +30,56 @@ The OTA, its CMFB, the C1, C2, Cint and Coff capacitors and the bias cell are dr
 
 ## Results
 
-The figures below come from `signoff run` on signoff/damsac.toml and signoff/core.toml as `make test` runs them, on a clean clone of this commit with .ci/run ("CI run"), unless a row names another run. The core (OTA, CMFB, capacitor array) and the bias cell are simulated from their extracted layout (capacitance only); every other block is simulated from its schematic with estimated wire loads. Limits are those of the specification; rows marked "own" are the project's.
+The figures below come from `signoff run` on signoff/damsac.toml and signoff/core.toml as `make test` runs them, on a clean clone of this commit with .ci/run ("CI run"), unless a row names another run. The core (OTA, CMFB, capacitor array) and the bias cell are simulated from their extracted layout (capacitance only); every other block is simulated from its schematic with estimated wire loads. Limits are those of the specification; rows marked "own" are the project's. 10-bit figures are in 10-bit LSBs, 12-bit figures in 12-bit LSBs.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
-| codes_typ | ±3 LSB, five inputs | -0.50 to +0.10 LSB (codes 63, 287, 518, 768, 991) | tt_1v80_27c | extracted core | CI run; also `make typ` |
-| codes_corners | ±6 LSB, five inputs | -0.90 to +0.10 LSB (worst ff_1v98_0c, +10 mV) | all five corners | extracted core | CI run |
-| offset_mismatch | ±5 LSB at 0 V | -1.5 to +0.5 LSB over 10 fixed-seed samples | tt_1v80_27c | extracted core | CI run |
-| gain8_error | ±1.5 % FS | -0.28 to -0.17 % FS (worst ss_1v62_70c) | all five corners | extracted core | CI run |
-| power_typ | ≤ 32 µW | 26.94 µW | tt_1v80_27c | extracted core | CI run |
-| power_stretch | ≤ 20 µW (stretch) | 26.94 µW, missed | tt_1v80_27c | extracted core | CI run |
-| ota_pm | ≥ 55° | 77.4° to 87.7° (worst ff_1v98_70c) with the switch and preamplifier cells around the core | all five corners | extracted core | CI run (damsac.toml) |
-| ota_pm (core.toml) | ≥ 55° | 78.6° to 88.4° (worst ff_1v98_70c), the core and bias cell alone | all five corners | extracted core and bias | CI run (core.toml) |
-| ota_pm_sampling | ≥ 45° | 53.8° to 65.4° (worst ff_1v98_70c) | all five corners | extracted core | CI run |
-| cmfb_pm | ≥ 45° at vdiff 0 and 0.8 V | 82.6° to 87.8° (worst ff_1v98_70c, 0 V) | all five corners | schematic (the loop opens inside the core) | CI run |
-| preamp_pm | ≥ 45° | 92.6° to 102.9° | all five corners | schematic | CI run |
-| startup | ≤ 20 µs | 10.19 to 10.44 µs; first valid code 517 to 518 at +10 mV | all five corners | extracted core | CI run |
-| gain2_codes_typ, gain4_codes_typ, gain8_codes_typ (own) | ±3 LSB | -0.18, -1.02, -1.24 LSB | tt_1v80_27c | extracted core | CI run |
-| gain2_codes_slow, gain4_codes_slow, gain8_codes_slow (own) | ±6 LSB | -0.66, -0.90, -1.24 LSB | ss_1v62_70c | extracted core | CI run |
+| codes_typ | ±3 LSB, five inputs | -0.50 to +0.50 LSB (codes 64, 287, 518, 768, 991, each within half an LSB of the ideal transfer; -0.7 V lies on a code edge) | tt_1v80_27c | extracted core | CI run; also `make typ` |
+| codes_corners | ±6 LSB, five inputs | -0.50 to +0.50 LSB, the same codes at every corner | all five corners | extracted core | CI run |
+| offset_mismatch | ±5 LSB at 0 V | -0.5 to +0.5 LSB over 10 fixed-seed samples | tt_1v80_27c | extracted core | CI run |
+| gain8_error | ±1.5 % FS | -0.28 to -0.07 % FS (worst ss_1v62_0c and ss_1v62_70c) | all five corners | extracted core | CI run |
+| power_typ | ≤ 32 µW | 24.97 µW | tt_1v80_27c | extracted core | CI run |
+| power_stretch | ≤ 20 µW (stretch) | 24.97 µW, missed | tt_1v80_27c | extracted core | CI run |
+| ota_pm | ≥ 55° | 77.1° to 88.0° (worst ff_1v98_70c) with the switch and preamplifier cells around the core | all five corners | extracted core | CI run (damsac.toml) |
+| ota_pm (core.toml) | ≥ 55° | 78.4° to 88.8° (worst ff_1v98_70c), the core and bias cell alone | all five corners | extracted core and bias | CI run (core.toml) |
+| ota_pm_sampling | ≥ 45° | 53.5° to 65.8° (worst ff_1v98_70c) | all five corners | extracted core | CI run |
+| cmfb_pm | ≥ 45° at vdiff 0 and 0.8 V | 82.4° to 88.0° (worst ff_1v98_70c, 0 V) | all five corners | schematic (the loop opens inside the core) | CI run |
+| preamp_pm | ≥ 45° | 92.5° to 104.5° | all five corners | schematic | CI run |
+| startup | ≤ 20 µs | 10.20 to 10.37 µs; first valid code 518 at +10 mV at every corner | all five corners | extracted core | CI run |
+| gain2_codes_typ, gain4_codes_typ, gain8_codes_typ (own) | ±3 LSB | -0.18, -0.02, -0.24 LSB | tt_1v80_27c | extracted core | CI run |
+| gain2_codes_slow, gain4_codes_slow, gain8_codes_slow (own) | ±6 LSB | -0.66, +0.10, -0.24 LSB | ss_1v62_70c | extracted core | CI run |
+| comparator_over (own) | ≤ 0.2 V above avdd | 0.060 to 0.077 V (worst ff_1v98_0c), every node of the preamplifier and latch | all five corners | schematic | CI run |
+| comparator_under (own) | ≥ -0.2 V below avss | -0.108 to -0.142 V (worst ss_1v62_0c) | all five corners | schematic | CI run |
+| halving_error (own) | ±0.025 % | -0.0017 to -0.0072 % (worst ss_1v62_0c) | all five corners, without mismatch | model, from block simulations of the extracted core | CI run |
+| codes12_typ (own) | ±6 LSB at 12 bits, five inputs | -0.55 to +0.55 LSB (codes 256, 1150, 2073, 3073, 3967, each the code nearest the ideal transfer) | tt_1v80_27c | extracted core | CI run; also `make typ` |
+| codes12_corners (own) | ±12 LSB at 12 bits, five inputs | -1.50 to +0.55 LSB (worst ff_1v98_0c and ff_1v98_70c, +0.75 V, one code low) | all five corners | extracted core | CI run |
 | core DRC, LVS | 0 errors, match | 0 errors (KLayout deck and Magic's full rules), match for core and bias | | layout | CI run (core.toml) |
-| sndr_model | ≥ 56 dB | 56.17 to 57.72 dB (worst ff_1v98_70c, sample 1); 57.00 to 57.83 dB without mismatch (`make sndr`, doc/model.rst) | all five corners, 5 mismatch samples each | model, from block simulations of the extracted core | CI run |
-| sndr_stretch | ≥ 59 dB (stretch) | 56.17 to 57.72 dB, missed | all five corners, 5 mismatch samples each | model | CI run |
-| model_agreement | ±2 LSB, five inputs | -1 to +1 LSB; 18 of 25 equal, +1 at -0.70 V (a code edge) at every corner, -1 at +10 mV (tt_1v80_27c, ff_1v98_70c) and at +0.75 V (ff corners) | all five corners | model against the extracted core on transistors | CI run |
-| ctrl_bench | 0 failures | 0 (3,004,573 checks, 5,521 conversions, 6 mid-frame resets) | | RTL in Verilator | CI run |
+| sndr_model | ≥ 56 dB | 56.25 to 58.14 dB (worst ss_1v62_0c, sample 1); 57.46 to 58.20 dB without mismatch (halving_error's runs, doc/model.rst) | all five corners, 5 mismatch samples each | model, from block simulations of the extracted core | CI run |
+| sndr_stretch | ≥ 59 dB (stretch) | 56.25 to 58.14 dB, missed | all five corners, 5 mismatch samples each | model | CI run |
+| sndr12_model (own) | ≥ 59 dB at 12 bits | 56.91 to 60.33 dB (worst ss_1v62_0c, sample 1), missed at 9 of 25 samples; 59.42 to 60.36 dB without mismatch. Out of reach with 1 pF units, three attempts recorded (doc/attempts/) | all five corners, the samples of sndr_model | model | CI run |
+| model_agreement | ±2 LSB, five inputs | 0 LSB: the model's code equals the transistor code at all 25 points | all five corners | model against the extracted core on transistors | CI run |
+| model12_agreement (own) | ±4 LSB at 12 bits, five inputs | 0 to +1 LSB (+1 at -0.3508 V) | tt_1v80_27c | model against the extracted core on transistors | CI run |
+| ctrl_bench | 0 failures | 0 (8,447,774 checks, 15,191 conversions at 6 to 12 bits, 8 mid-frame resets, bits changed in every half cycle of a frame) | | RTL in Verilator | CI run |
 | ctrl_reset | 0 unknown outputs | 0 | | RTL in Icarus | CI run |
 | flow_violations | 0 | 0 (routing DRC, antenna, unrouted nets) | | routed layout | CI run |
-| flow_setup_slow, flow_hold_slow | slack ≥ 0 ns | setup 746.37 ns, hold 0.506 ns | ss_100C_1v60 Liberty, 5% derate | routed layout, extracted | CI run |
-| flow_setup_fast, flow_hold_fast | slack ≥ 0 ns | setup 748.92 ns, hold 0.172 ns | ff_n40C_1v95 Liberty, 5% derate | routed layout, extracted | CI run |
+| flow_setup_slow, flow_hold_slow | slack ≥ 0 ns | setup 747.28 ns, hold 0.475 ns | ss_100C_1v60 Liberty, 5% derate | routed layout, extracted | CI run |
+| flow_setup_fast, flow_hold_fast | slack ≥ 0 ns | setup 749.08 ns, hold 0.181 ns | ff_n40C_1v95 Liberty, 5% derate | routed layout, extracted | CI run |
 
-Other figures of the same runs: OTA open-loop gain 79.7 to 80.5 dB and GBW 2.40 MHz (ss_1v62_70c) to 4.72 MHz (ff_1v98_0c), core supply 9.3 to 10.2 µA (ota_loop bench, extracted core); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.858 V and 1.990 V (avdd 1.98 V at ff), and the reference share leaves at most 7.6 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 33.4 and 31.7 fF on sump and sumn, and 29.2 and 28.9 fF on outp and outn (`make pex`). The specification's example, `make convert VIN=-0.035 GAIN=8 BITS=10 CORNER=ss_1v62_70c`, gives code 332 against 332.3 on the extracted core (a run of that command at this design).
+Outside CI, from the model with block simulations of the extracted core: thirty mismatch seeds at tt_1v80_27c (`make linearity`, doc/linearity.rst) give INL -0.89 to +0.96 LSB, DNL -0.34 to +1.24 LSB, no missing codes and 56.97 dB at the worst seed at 10 bits; at 12 bits (`make linearity BITS=12`, doc/linearity12.rst) INL -6.23 to +4.66 LSB, DNL -0.98 to +6.20 LSB, missing codes at 3 of 30 seeds and 58.17 to 60.11 dB. The 12-bit DNL follows the difference between the step charges of the two polarities, read from each seed's fitted parameters: the seeds whose subtracting step carries 0.12 to 0.31 mV more than the adding one have the widest codes (+3.0 to +6.2 LSB), and the three seeds with missing codes are those whose adding step carries the more ("damsac design failures", entry 47). The random part of the halving error over those thirty seeds has a sigma of 0.018 %.
 
-Before the changes of design review findings 11 and 13, the previous landing's schematics gave +0.82, +4.98 and +11.76 LSB at tt_1v80_27c and +4.34, +10.1 and +11.76 LSB at ss_1v62_70c at the gain rows' inputs (x2, x4, x8; `signoff sim signoff/damsac.toml convert --corner C --samples 0 --at vin=V --at gain=G` on that landing), and the specification's example gave 319; the comparator inputs reached 2.43 V in the first circuit's review.
+SNDR yield, outside CI (`make yield`, runs/yield.toml, seed 11: thirty mismatch samples of the project's own draw at every corner, model; doc/yield.rst). Before the repairs of design review findings 19 to 22 and 26, a draw of thirty samples at ff_1v98_70c in the design review gave two samples below 56 dB (54.82 and 55.79 dB), and this draw gave 56.00 dB at its lowest there. With the design of this commit the 10-bit SNDR is 56.13 to 58.25 dB over the 150 samples, lowest at ff_1v98_70c: every sample reaches 56 dB, but 13 of 150 fall short of 57 dB, the 1 dB of margin that the design aims at, so that margin stays open in signoff/pending. The 12-bit SNDR of the same samples is 56.75 to 60.56 dB.
 
-The conversion rows judge the first frame after reset. The convert and gain8 benches start from the converter's operating point with reset released at 1 µs, so the first frame already runs on settled bias, common mode and references; the controller marks that frame invalid only because after a real power-up it may not be. Reading it keeps a run to one 45 µs frame. The frame that follows a real power-up is judged by the startup row, which ramps the supplies from 0 V and requires the first valid code (the second frame) to be within 6 LSB, and by gain8's second frame.
+Other figures of the same CI run: OTA open-loop gain 79.6 to 80.5 dB and GBW 2.43 MHz (ss_1v62_70c) to 4.66 MHz (ff_1v98_0c), core supply 9.45 to 10.02 µA (ota_loop bench, extracted core); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.876 V and 1.987 V (avdd 1.98 V at ff), and the reference share leaves at most 7.0 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 34.76 and 33.20 fF on sump and sumn, and 29.17 and 28.91 fF on outp and outn (tools/pexcaps.py on the CI run's extracted core, as `make pex` prints them). The model without mismatch, from the five nominal runs of halving_error: decision noise 235 to 290 µV rms (the highest at ff_1v98_70c), and a 12-bit SNDR of 59.42 to 60.36 dB; its error budget is in "damsac converter model", Section 3. The supply current over one conversion is in the datasheet (`make supply`, outside CI): its 50 ns peak is 1.11 times the mean at tt_1v80_27c and ff_1v98_70c.
 
-CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 26.5 minutes on 8 cores: 15.6 minutes for the rows of signoff/damsac.toml, 7.6 minutes for its four planted faults, which signoff runs side by side with two cores each, and under a minute for signoff/core.toml. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 50.6 to 82.3 s (median 68.5 s, 31 nominal runs) and 53.7 to 82.5 s for the 10 mismatch samples (median 65.5 s), gain8 108 to 126 s, startup 96 to 117 s. The transient benches use the KLU solver, 1.6 times faster than ngspice's default with the same codes ("damsac design failures", entry 39); the CI run before that change took 33.7 minutes. A later CI run, after changes to documents only, took 25.4 minutes, with the same figures. A model run takes about 30 s for its block simulations, and 65 s more at a vin of model_agreement for its own conversion on transistors.
+The conversion rows judge the first frame after reset. The convert and gain8 benches start from the converter's operating point with reset released at 1 µs, so the first frame already runs on settled bias, common mode and references; the controller marks that frame invalid only because after a real power-up it may not be. Reading it keeps a run to one frame. The frame that follows a real power-up is judged by the startup row, which ramps the supplies from 0 V and requires the first valid code (the second frame) to be within 6 LSB, and by gain8's second frame.
 
-Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. The list holds two items found while building, neither of which misses a row: the bias cell draws 2.23 µA besides ibias at tt_1v80_27c against the plan's 2 µA budget (power_blocks bench, extracted bias cell), and the preamplifier's internal nodes net3 and net4 spike to 2.32 V, 0.34 V above avdd, for about 0.2 ns as az opens at ff_1v98_70c (a convert run with every node saved, extracted core; "damsac design failures", entry 40). The stretch rows are printed by every run and are not listed there.
+CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 24.0 minutes on 8 cores: 16.4 minutes for the rows of signoff/damsac.toml, 6.9 minutes for its five planted faults, which signoff runs side by side, each fault's runs one after another, and under a minute for signoff/core.toml. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 32.8 to 62.5 s (median 46.2 s, 56 nominal runs, 10 and 12 bits) and 38.7 to 49.9 s for the 10 mismatch samples (median 42.6 s), gain8 72 to 79 s, startup 58 to 77 s. The transient benches use the KLU solver, 1.6 times faster than ngspice's default with the same codes ("damsac design failures", entry 39). A first CI run of this design, with the 12-bit rows and the transient benches at reltol 1e-4 and a 10 ns step ceiling, took 35.3 minutes with the same verdicts; at reltol 3e-4 and a 25 ns ceiling every residue of the five 12-bit conversions at tt_1v80_27c moved by 1 µV or less (0.003 LSB at 12 bits) and the codes stayed the same, and the startup bench at reltol 1e-3 gave the same first code and common mode. The model's step fit keeps reltol 1e-4, since at 3e-4 its halving error moved by up to 0.0012 %.
+
+Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. Of the project's own rows, sndr12_model is missed and recorded as out of reach: at ff_1v98_70c the kT/C noise of the 1 pF units and the decision noise leave about 59.5 dB before any static error ("damsac converter model", Section 3) (doc/attempts/, three attempts). The list also holds the 1 dB margin of the 10-bit SNDR yield above, and the next work: the switched bias (rate[1:0]) and the drawing of the rest of the IP into one macro. The stretch rows are printed by every run and are not listed there.
 
 ## Layout
 
-The drawn core is 205 × 177 µm (core.area_um2 = 36,288 µm²), with the bias cell beside it (139.6 µm²). The eight capacitor units share one centroid inside a ring of sixteen dummies, each pair's + and − units on a diagonal; every channel track of the array runs between grounded tracks, so X1 and X2 carry equal wiring (Cx1 − Cx2 = 0.00 fF on each side, extracted) and each capacitor's two plates couple by 0.35 to 0.45 fF beyond the device. The OTA's input pair is ABBA with a dummy at each end, and its halves, the CMFB's pairs and the Miller capacitors are mirror-symmetric. Mirror devices are drawn as fingers of 7 µm or wider, where the kit's width bins agree with the one-device schematic ("damsac design failures", entry 31). The picture shows metal1 to metal4, the MIM layer, diffusion and poly.
+The drawn core is 205 × 177 µm (core.area_um2 = 36,288 µm²), with the bias cell beside it (bias.area_um2 = 99.3 µm²). The eight capacitor units share one centroid inside a ring of sixteen dummies, each pair's + and − units on a diagonal; every channel track of the array runs between grounded tracks, so X1 and X2 carry equal wiring (Cx1 − Cx2 = 0.00 fF on each side, extracted) and each capacitor's two plates couple by 0.35 to 0.45 fF beyond the device. The OTA's input pair is ABBA with a dummy at each end, and its halves, the CMFB's pairs and the Miller capacitors are mirror-symmetric. Mirror devices are drawn as fingers of 7 µm or wider, where the kit's width bins agree with the one-device schematic ("damsac design failures", entry 31). The picture shows metal1 to metal4, the MIM layer, diffusion and poly.
 
 ![core layout](doc/core_layout.png)
 
@@ -145,11 +154,11 @@ On a fresh machine with the tools of this image (ngspice, xschem, Verilator, Mag
 
 and also `make netlists cosim layout svg layout-png`, the views one by one.
 
-A VIN outside full scale at that gain (±0.8 V / GAIN), a GAIN outside 1 to 8, BITS outside 6 to 12 or an unknown CORNER stops with a clear error before anything runs. The code is MSB-aligned on code[11:0], and make convert and the convert bench give the error in LSBs of the N-bit conversion. `make corners` prints each run's line as it finishes; its run recorded in "damsac runs outside CI" took 20 minutes on 8 cores. `make sndr` runs the model bench of runs/sndr.toml at one corner without mismatch (about 30 CPU seconds) and draws doc/spectrum.png; `make linearity` runs it at thirty seeds of runs/linearity.toml with a 65,536-point ramp (2.5 minutes on 8 cores) and writes doc/linearity.rst, doc/linearity.csv and doc/linearity.png; `make datasheet` builds doc/datasheet.md from the last `signoff run`.
+A VIN outside full scale at that gain (±0.8 V / GAIN), a GAIN outside 1 to 8, BITS outside 6 to 12 or an unknown CORNER stops with a clear error before anything runs. The code is MSB-aligned on code[11:0], and make convert and the convert bench give the error in LSBs of the N-bit conversion. `make corners` prints each run's line as it finishes; its run recorded in "damsac runs outside CI" took 20 minutes on 8 cores, at 10 bits alone, before the 12-bit tables were added; it was not run on the design of this commit, whose 12-bit conversions at every corner are those of codes12_corners in the CI run. `make sndr` runs the model bench of runs/sndr.toml at one corner without mismatch (about 30 CPU seconds) and draws doc/spectrum.png; `make linearity` runs it at thirty seeds of runs/linearity.toml with a 65,536-point ramp (2.5 minutes on 8 cores; at BITS=12 a 262,144-point ramp, about 4 minutes) and writes doc/linearity.rst, doc/linearity.csv and doc/linearity.png; `make datasheet` builds doc/datasheet.md from the last `signoff run`.
 
 ## Sign-off
 
-`signoff` is a tool that this project needs: it is installed with the machine, and the project neither writes nor changes the checks that it makes. signoff/damsac.toml (kind models) holds every locked row of signoff/damsac.limits.toml and the project's own gain rows, and simulates the core and bias cell extracted; signoff/core.toml (kind analog) holds the drawn core's DRC, LVS, extraction and its locked ota_pm row from signoff/core.limits.toml. Both limits files are copies of the locked ones. The last line of each run is the verdict, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints. In the CI run both configurations ended in SIGNOFF PASS.
+`signoff` is a tool that this project needs: it is installed with the machine, and the project neither writes nor changes the checks that it makes. signoff/damsac.toml (kind models) holds every locked row of signoff/damsac.limits.toml and the project's own rows (the gain rows, comparator_over and comparator_under, halving_error, and the 12-bit rows codes12_typ, codes12_corners, sndr12_model and model12_agreement), and simulates the core and bias cell extracted; signoff/core.toml (kind analog) holds the drawn core's DRC, LVS, extraction and its locked ota_pm row from signoff/core.limits.toml. Both limits files are copies of the locked ones. The last line of each run is the verdict, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints. In the CI run signoff/core.toml ended in SIGNOFF PASS and signoff/damsac.toml in SIGNOFF OPEN: its one failed row is the project's own sndr12_model, which stands in signoff/pending as out of reach with three recorded attempts (doc/attempts/); every row of the specification is met. damsac is therefore not signed off at 12 bits.
 
 While designing, one bench at one corner runs with
 
@@ -208,4 +217,5 @@ model_c2_small was aimed at sndr_model before the halving_error row existed. It 
 - "Model SNDR yield" (doc/yield.rst): the model's SNDR at 10 and 12 bits, its halving error and decision noise over thirty mismatch samples at every corner.
 - doc/controller.rst and doc/flow.rst: the controller, its testbenches, and its OpenROAD flow and results.
 - doc/datasheet.md: the datasheet, generated by `make datasheet`.
+- doc/attempts/: the three recorded attempts at the 12-bit SNDR row (sndr12_model), which the row names as out of reach.
 - "damsac runs outside CI" (doc/): the corner crossings, the unbalanced input pair, the reference settling at the crossings, the long mismatch runs and the conversions at other gains and resolutions.
