@@ -221,6 +221,23 @@ Those readings were taken before two changes. First, the halving bench read X1 b
 
 The shield moved the model's halving error of every seed by +0.0472% with a spread of 0.0003%, so it removed the systematic part and left the random part as it was. A sigma of 0.019% is 0.8 LSB of DNL at the MSB at 12 bits. "Model SNDR yield" (``make yield``) gives the halving error at every corner over thirty samples.
 
+Twelve bits and the comparator's nodes. Thirty fixed seeds at the corner and input of the worst 12-bit code of the CI run, on the extracted core: ``signoff sim signoff/damsac.toml convert --corner ff_1v98_0c --samples 30 --at vin=0.75 --at gain=1 --at bits=12``. The codes were 3964 to 3971, errors of -3.5 to +3.5 LSB at 12 bits (sigma 1.97 LSB), inside the 12 LSB of codes12_corners and the 6 LSB of codes12_typ. The residue before the first decision, the integrator's offset after cancellation, had a sigma of 0.38 mV (1.0 LSB at 12 bits); the rest of the spread is the comparator's offset, which the model's mismatch runs put at a sigma of 0.6 mV at tt_1v80_27c. The comparator bench at thirty seeds, ``signoff sim signoff/damsac.toml comparator --corner C --samples 30``, gave the extremes of the preamplifier's and latch's nodes below (read from each sample's log; signoff counted 23 of the 30 runs at ff_1v98_0c as failed, because the bench's check of the bare latch at 1 mV finds no decision when the latch's own offset exceeds 1 mV, which the preamplifier's gain hides in the converter).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest node above avdd (V)
+     - Lowest node below avss (V)
+   * - ff_1v98_0c (worst corner of comparator_over)
+     - +0.076 to +0.081
+     - -0.099 to -0.158
+   * - ss_1v62_0c (worst corner of comparator_under)
+     - +0.059 to +0.070
+     - -0.127 to -0.190 (xlatch.net6 at the worst seed)
+
+Every sample holds both rows' 0.2 V, but the lowest node at ss_1v62_0c comes within 10 mV of the limit at its worst seed. That node is the stack node of one NAND of the latch's output stage, kicked below avss as its upper device's gate falls; a capacitor on it, like those on comp and comp_b ("damsac design failures", entry 41), would widen the margin and is not drawn yet.
+
 6. Other gains and resolutions
 ==============================
 

@@ -67,6 +67,8 @@ The figures below come from `signoff run` on signoff/damsac.toml and signoff/cor
 
 Outside CI, from the model with block simulations of the extracted core: thirty mismatch seeds at tt_1v80_27c (`make linearity`, doc/linearity.rst) give INL -0.89 to +0.96 LSB, DNL -0.34 to +1.24 LSB, no missing codes and 56.97 dB at the worst seed at 10 bits; at 12 bits (`make linearity BITS=12`, doc/linearity12.rst) INL -6.23 to +4.66 LSB, DNL -0.98 to +6.20 LSB, missing codes at 3 of 30 seeds and 58.17 to 60.11 dB. The 12-bit DNL follows the difference between the step charges of the two polarities, read from each seed's fitted parameters: the seeds whose subtracting step carries 0.12 to 0.31 mV more than the adding one have the widest codes (+3.0 to +6.2 LSB), and the three seeds with missing codes are those whose adding step carries the more ("damsac design failures", entry 47). The random part of the halving error over those thirty seeds has a sigma of 0.018 %.
 
+Mismatch at the worst corners, outside CI (doc/corners.rst, Section 5, extracted core): thirty seeds of the 12-bit conversion at ff_1v98_0c and +0.75 V give -3.5 to +3.5 LSB at 12 bits; thirty seeds of the comparator bench keep every node of the preamplifier and latch within +0.081 V above avdd (ff_1v98_0c) and -0.190 V below avss (ss_1v62_0c), the latter 10 mV inside the 0.2 V of comparator_under at its worst seed.
+
 SNDR yield, outside CI (`make yield`, runs/yield.toml, seed 11: thirty mismatch samples of the project's own draw at every corner, model; doc/yield.rst). Before the repairs of design review findings 19 to 22 and 26, a draw of thirty samples at ff_1v98_70c in the design review gave two samples below 56 dB (54.82 and 55.79 dB), and this draw gave 56.00 dB at its lowest there. With the design of this commit the 10-bit SNDR is 56.13 to 58.25 dB over the 150 samples, lowest at ff_1v98_70c: every sample reaches 56 dB, but 13 of 150 fall short of 57 dB, the 1 dB of margin that the design aims at, so that margin stays open in signoff/pending. The 12-bit SNDR of the same samples is 56.75 to 60.56 dB.
 
 Other figures of the same CI run: OTA open-loop gain 79.6 to 80.5 dB and GBW 2.43 MHz (ss_1v62_70c) to 4.66 MHz (ff_1v98_0c), core supply 9.45 to 10.02 µA (ota_loop bench, extracted core); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.876 V and 1.987 V (avdd 1.98 V at ff), and the reference share leaves at most 7.0 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 34.76 and 33.20 fF on sump and sumn, and 29.17 and 28.91 fF on outp and outn (tools/pexcaps.py on the CI run's extracted core, as `make pex` prints them). The model without mismatch, from the five nominal runs of halving_error: decision noise 235 to 290 µV rms (the highest at ff_1v98_70c), and a 12-bit SNDR of 59.42 to 60.36 dB; its error budget is in "damsac converter model", Section 3. The supply current over one conversion is in the datasheet (`make supply`, outside CI): its 50 ns peak is 1.11 times the mean at tt_1v80_27c and ff_1v98_70c.
