@@ -132,7 +132,7 @@ def main(argv=None):
     try:
         records = read_runs(args.runs)
     except RecordError as error:
-        print(f"yield: {error}", file=sys.stderr)
+        print(f"sndr_yield: {error}", file=sys.stderr)
         return 1
     table = summary(records)
     write_csv(records, Path(args.doc) / "yield.csv")
