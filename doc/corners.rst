@@ -284,6 +284,8 @@ No row holds gains x3, x5, x6 or x7, or 6 and 8 bits. Each was converted once at
 
 The first landing's conversion at x5 had come out 7.9 LSB low, and the specification's example, ``make convert VIN=-0.035 GAIN=8 BITS=10 CORNER=ss_1v62_70c``, 319 against 332.3; on the extracted core it now gives 332 (-0.30 LSB). One conversion at x5 with the waveforms saved was read whole: at the start of cycle 5 the attach switches open with both the summing nodes and the Cvar buses at 0.8996 V, the buses stay there through every later step, and no node of the converter leaves the rails by more than 0.2 V except the latch and preamplifier nodes that design review finding 13 names, which the new latch has since cured (pre_p and pre_n at most 1.81 V at tt_1v80_27c).
 
+Eleven and twelve bits near a decision threshold. Two conversions at inputs chosen 0.05 and 0.1 mV above a code edge, on the extracted core, with ``signoff sim signoff/damsac.toml convert --corner C --samples 0 --at vin=V --at gain=1 --at bits=N``: at 11 bits, tt_1v80_27c and vin = -156.15 mV the code is 1648 (11-bit code 824, code[0] = 0), +0.37 LSB, the ideal code; at 12 bits, ff_1v98_70c and vin = +123.4875 mV the code is 2363, -0.63 LSB, one code below the ideal 2364, which the input lies 0.13 LSB above (the fast corners read one code low at +0.75 V too). Each deck was run again without its save list, so that every node of the converter was written, and the extremes of all 1,723 nodes were read: the highest node is xlatch.strobe_b, 0.095 V above avdd at ff_1v98_70c and 0.086 V at tt_1v80_27c, and the lowest are the phase driver's output stages and the latch's stack nodes, 0.145 V below avss at ff_1v98_70c and 0.126 V at tt_1v80_27c. No node leaves the rails by 0.2 V.
+
 7. make corners
 ===============
 
