@@ -30,7 +30,7 @@ The OTA, its CMFB, the C1, C2, Cint and Coff capacitors and the bias cell are dr
 
 ## Results
 
-The figures below come from `signoff run` on signoff/damsac.toml and signoff/core.toml as `make test` runs them, on a clean clone with .ci/run ("CI run") of the commit before this one, which differs from it only in the CPU times of this README, unless a row names another run. The core (OTA, CMFB, capacitor array) and the bias cell are simulated from their extracted layout (capacitance only); every other block is simulated from its schematic with estimated wire loads. Limits are those of the specification; rows marked "own" are the project's. 10-bit figures are in 10-bit LSBs, 12-bit figures in 12-bit LSBs.
+The figures below come from `signoff run` on signoff/damsac.toml and signoff/core.toml as `make test` runs them, on a clean clone with .ci/run ("CI run") of the commit before this one, which differs from it only in the CPU times of this README (a fresh clone of main beside shared/), unless a row names another run. The core (OTA, CMFB, capacitor array) and the bias cell are simulated from their extracted layout (capacitance only); every other block is simulated from its schematic with estimated wire loads. Limits are those of the specification; rows marked "own" are the project's. 10-bit figures are in 10-bit LSBs, 12-bit figures in 12-bit LSBs.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ Other figures of the same CI run: OTA open-loop gain 79.6 to 80.5 dB and GBW 2.4
 
 The conversion rows judge the first frame after reset. The convert and gain8 benches start from the converter's operating point with reset released at 1 µs, so the first frame already runs on settled bias, common mode and references; the controller marks that frame invalid only because after a real power-up it may not be. Reading it keeps a run to one frame. The frame that follows a real power-up is judged by the startup row, which ramps the supplies from 0 V and requires the first valid code (the second frame) to be within 6 LSB, and by gain8's second frame.
 
-CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 24.6 minutes on 8 cores: 17.6 minutes for the rows of signoff/damsac.toml, 6.3 minutes for its five planted faults, which signoff runs side by side, each fault's runs one after another, and under a minute for signoff/core.toml. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 32.1 to 66.7 s (median 50.6 s, 56 nominal runs, 10 and 12 bits) and 41.8 to 56.9 s for the 10 mismatch samples (median 46.8 s), gain8 74 to 100 s, startup 60 to 74 s. An earlier CI run of the same design, before changes to documents only, took 24.0 minutes with the same figures. The transient benches use the KLU solver, 1.6 times faster than ngspice's default with the same codes ("damsac design failures", entry 39). A first CI run of this design, with the 12-bit rows and the transient benches at reltol 1e-4 and a 10 ns step ceiling, took 35.3 minutes with the same verdicts; at reltol 3e-4 and a 25 ns ceiling every residue of the five 12-bit conversions at tt_1v80_27c moved by 1 µV or less (0.003 LSB at 12 bits) and the codes stayed the same, and the startup bench at reltol 1e-3 gave the same first code and common mode. The model's step fit keeps reltol 1e-4, since at 3e-4 its halving error moved by up to 0.0012 %.
+CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 23.9 minutes on 8 cores: 17.2 minutes for the rows of signoff/damsac.toml, 6.0 minutes for its five planted faults, which signoff runs side by side, each fault's runs one after another, and under a minute for signoff/core.toml. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 34.9 to 68.4 s (median 47.1 s, 56 nominal runs, 10 and 12 bits) and 41.9 to 60.5 s for the 10 mismatch samples (median 49.3 s), gain8 78 to 98 s, startup 67 to 90 s. Two earlier CI runs of the same design and benches took 24.0 and 24.6 minutes with the same figures. The transient benches use the KLU solver, 1.6 times faster than ngspice's default with the same codes ("damsac design failures", entry 39). A first CI run of this design, with the 12-bit rows and the transient benches at reltol 1e-4 and a 10 ns step ceiling, took 35.3 minutes with the same verdicts; at reltol 3e-4 and a 25 ns ceiling every residue of the five 12-bit conversions at tt_1v80_27c moved by 1 µV or less (0.003 LSB at 12 bits) and the codes stayed the same, and the startup bench at reltol 1e-3 gave the same first code and common mode. The model's step fit keeps reltol 1e-4, since at 3e-4 its halving error moved by up to 0.0012 %.
 
 Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. Of the project's own rows, sndr12_model is missed and recorded as out of reach: at ff_1v98_70c the kT/C noise of the 1 pF units and the decision noise leave about 59.5 dB before any static error ("damsac converter model", Section 3) (doc/attempts/, three attempts). The list also holds the 1 dB margin of the 10-bit SNDR yield above, and the next work: the switched bias (rate[1:0]) and the drawing of the rest of the IP into one macro. The stretch rows are printed by every run and are not listed there.
 
