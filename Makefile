@@ -40,7 +40,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    --tcl 'set undo_type memory' --netlist_path . --netlist_filename $*.spice $(abspath xschem/$*.sch) > $*.log 2>&1
 	test -s $@
 
-$(BUILD)/xschem/phasedrv.spice: xschem/delaystage.sch xschem/delaystage.sym xschem/phaseout.sch xschem/phaseout.sym
+$(BUILD)/xschem/phasedrv.spice: xschem/delaystage.sch xschem/delaystage.sym xschem/delaygate.sch xschem/delaygate.sym \
+                               xschem/phaseout.sch xschem/phaseout.sym
 
 # Rendered schematics, for reading
 svg: $(CELLS:%=$(BUILD)/svg/%.svg)

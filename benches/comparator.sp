@@ -1,14 +1,18 @@
-Comparator preamp and latch: kickback, decision time, memory and node swing
+Comparator preamp and latch: kickback, decision time, memory, offset and node swing
 * ----------------------------------------------------------------------------
 * comparator.sp   preamp and latch transient with 1 mV decisions
 * ----------------------------------------------------------------------------
 .param big=0.4 small=1m edge=1n cedge=1n
 .param half=1.25u t1=1u t2={t1+2*half} t3={t1+4*half} t4={t1+6*half}
-.param t5={t1+8*half+0.6u} t_end={t1+10*half+0.3u}
+.param t5={t1+8*half+0.6u}
+.param t_search={t1+10*half} search_half=0.5u first_step=2m mid_rail={vdd/2}
+.param t_end={t_search+12*search_half+0.1u}
 .csparam supply={vdd}
 .csparam half={half}
 .csparam t1={t1}
 .csparam t5={t5}
+.csparam t_search={t_search}
+.csparam search_half={search_half}
 .csparam t_end={t_end}
 
 * supplies
@@ -33,10 +37,13 @@ XCvcm   vcm      avss     sky130_fd_pr__cap_mim_m3_1 W=223 L=223 MF=1 m=1
 * end of PhiS; its output bridges give 1 ns edges. The phase driver opens az
 * at once and closes conv after its two delay stages, the non-overlap gap in
 * which az opens. The strobe is high in the second half of each 2.5 us cycle
-* from then on. The other phase inputs stay low.
+* from then on, and then in six 1 us cycles of the offset search. The other
+* phase inputs stay low.
 Vcaz    c_az     0  pwl(0 {dvdd} {t1} {dvdd} {t1+cedge} 0)
 Vcconv  c_conv   0  pwl(0 0 {t1} 0 {t1+cedge} {dvdd})
-Vcstrb  c_strb   0  pulse(0 {dvdd} {t1+half} {cedge} {cedge} {half-cedge} {2*half} 5)
+Vcstrb  c_strb   c_search  pulse(0 {dvdd} {t1+half} {cedge} {cedge} {half-cedge} {2*half} 5)
+Vcsrch  c_search 0  pulse(0 {dvdd} {t_search+search_half} {cedge} {cedge} {search_half-cedge}
++                         {2*search_half} 6)
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -47,22 +54,49 @@ Vcstrb  c_strb   0  pulse(0 {dvdd} {t1+half} {cedge} {cedge} {half-cedge} {2*hal
 * that the strobe kick has died away before the time constant is taken.
 Vdiff   diff 0 pwl(0 0 {t1} 0 {t1+edge} {-big} {t2} {-big} {t2+edge} {small}
 +                  {t3} {small} {t3+edge} {big} {t4} {big} {t4+edge} {-small}
-+                  {t5} {-small} {t5+edge} {small})
-Binp    ota_p 0 v=0.9+v(diff)/2
-Binn    ota_n 0 v=0.9-v(diff)/2
++                  {t5} {-small} {t5+edge} {small} {t_search} {small} {t_search+edge} 0)
+Binp    ota_p 0 v=0.9+(v(diff)+v(trial))/2
+Binn    ota_n 0 v=0.9-(v(diff)+v(trial))/2
 Rotap   ota_p inp 3k
 Rotan   ota_n inn 3k
 
-* Latch alone: 1 mV at its input, of alternating sign, about the preamp's
-* resting output level, which is held from the end of az
-Vlatch  ldiff 0 pwl(0 {-small} {t2} {-small} {t2+edge} {small} {t3} {small} {t3+edge} {-small}
-+                   {t4} {-small} {t4+edge} {small} {t5} {small} {t5+edge} {-small})
-Brest   rest_now 0 v=(v(pre_p)+v(pre_n))/2
-Shold   rest_now rest az 0 track
-Chold   rest 0 1p
+* ----------------------------------------------------------------------------
+* Offset search
+* ----------------------------------------------------------------------------
+* Successive approximation of the input at which comp turns, after offset
+* storage and the five decisions above. The search starts at 0 V, and each
+* decision moves the trial input against its sign by 2, 1, 0.5 ... 0.0625 mV,
+* which spans +-3.94 mV. Each bit is sampled 20 ns after its strobe falls,
+* while the SR latch holds comp, from a copy of comp that reads +-1 V,
+* because a switch on comp itself would load the latch's 6 fF output with
+* 1 pF. A bit rests at 0 V until it is sampled.
+Bcopy   comp_copy 0 v=tanh(50*(v(comp)-mid_rail))
+Vtake0  take0    0  pulse(0 {dvdd} {t_search+2*search_half+20n} 1n 1n 10n 1)
+Vtake1  take1    0  pulse(0 {dvdd} {t_search+4*search_half+20n} 1n 1n 10n 1)
+Vtake2  take2    0  pulse(0 {dvdd} {t_search+6*search_half+20n} 1n 1n 10n 1)
+Vtake3  take3    0  pulse(0 {dvdd} {t_search+8*search_half+20n} 1n 1n 10n 1)
+Vtake4  take4    0  pulse(0 {dvdd} {t_search+10*search_half+20n} 1n 1n 10n 1)
+Vtake5  take5    0  pulse(0 {dvdd} {t_search+12*search_half+20n} 1n 1n 10n 1)
+Stake0  comp_copy bit0 take0 0 track
+Stake1  comp_copy bit1 take1 0 track
+Stake2  comp_copy bit2 take2 0 track
+Stake3  comp_copy bit3 take3 0 track
+Stake4  comp_copy bit4 take4 0 track
+Stake5  comp_copy bit5 take5 0 track
+Cbit0   bit0     0    1p
+Cbit1   bit1     0    1p
+Cbit2   bit2     0    1p
+Cbit3   bit3     0    1p
+Cbit4   bit4     0    1p
+Cbit5   bit5     0    1p
+Rbit0   bit0     0    1e12
+Rbit1   bit1     0    1e12
+Rbit2   bit2     0    1e12
+Rbit3   bit3     0    1e12
+Rbit4   bit4     0    1e12
+Rbit5   bit5     0    1e12
 .model  track sw vt={dvdd/2} ron=1k roff=1e15
-Blatp   lat_p 0 v=v(rest)+v(ldiff)/2
-Blatn   lat_n 0 v=v(rest)-v(ldiff)/2
+Btrial  trial 0 v=-first_step*(v(bit0) + v(bit1)/2 + v(bit2)/4 + v(bit3)/8 + v(bit4)/16 + v(bit5)/32)
 
 * ----------------------------------------------------------------------------
 * Blocks as in the converter
@@ -73,7 +107,7 @@ Blatn   lat_n 0 v=v(rest)-v(ldiff)/2
 +       avdd avss dvdd dvss
 Xphase  dvss dvss c_az dvss dvss c_conv dvss dvss dvss dvss c_strb
 +       pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb
-+       dvdd dvss phasedrv
++       p1l p1lb dvdd dvss phasedrv
 Xpreamp inp inn vcm az azb conv convb pre_p pre_n nbias pbias avdd avss preamp
 Xlatch  pre_p pre_n strb comp avdd avss latch
 * conv and convb also drive the sampler's 16 and the integrator switches' 2
@@ -83,12 +117,11 @@ XMLp    vcm convb vcm avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 m=18
 .ends cmpdut
 
 * comp drives the controller's input bridge, which loads it with nothing, so
-* comp and comp_alone are left unloaded here too: the lightest load gives the
-* latch's output stack its largest swing.
+* comp is left unloaded here too: the lightest load gives the latch's output
+* stack its largest swing.
 Xbias   ibias pbias avdd avss bias
 Xdut    inp inn vcm ibias pbias c_az c_conv c_strb pre_p pre_n strobe comp az
 +       avdd avss dvdd dvss cmpdut
-Xalone  lat_p lat_n strobe comp_alone avdd avss latch
 
 .option reltol=1e-4 method=gear
 .control
@@ -97,7 +130,7 @@ set num_threads=1
 * build/xschem/preamp.spice and latch.spice and the outputs they drive
 set pnodes = ( gate_p gate_n mid_p mid_n net1 net2 net3 net4 net5 net6 net7 net8 net9 net10 net11 net12 net13 net14 net15 net16 net17 )
 set lnodes = ( strobe_b latch_p latch_n comp_b net1 net2 net3 net4 net5 net6 net7 )
-save v(pre_p) v(pre_n) v(strobe) v(comp) v(comp_alone) v(az)
+save v(pre_p) v(pre_n) v(strobe) v(comp) v(trial) v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5)
 foreach n $pnodes
   save v(xdut.xpreamp.$n)
 end
@@ -107,6 +140,7 @@ end
 * 1 ns steps at most: the edges are resolved by the step control, and the
 * figures move less than 2% against 0.2 ns, at a quarter of the time
 tran 0.2n $&t_end 0 1n
+rusage time
 let mid = supply/2
 let pre_diff = v(pre_p) - v(pre_n)
 
@@ -176,26 +210,39 @@ print node_over_v node_under_v
 echo highest node: $hi_name, lowest node: $lo_name
 
 * Wrong decisions
-* Each decision is read 10 ns before its strobe falls. The latch alone
-* expects the sign of its own alternating input.
+* Each decision is read 10 ns before its strobe falls.
 compose expect values 0 1 1 0 1
-compose alternate values 0 1 0 1 0
 let decision_errors = 0
-let latch_errors = 0
 let k = 0
 while k lt 5
   let t_judge = t1 + (2*k + 2)*half - 10n
   meas tran comp_v find v(comp) at=$&t_judge
-  meas tran alone_v find v(comp_alone) at=$&t_judge
   if (comp_v gt mid) ne expect[k]
     let decision_errors = decision_errors + 1
   end
-  if (alone_v gt mid) ne alternate[k]
-    let latch_errors = latch_errors + 1
-  end
   let k = k + 1
 end
-print decision_errors latch_errors
+print decision_errors
+
+* Residual offset
+* The trial input after the sixth decision, within 0.0625 mV of the input
+* at which comp turns. Six decisions of one sign leave the offset outside
+* the search, and no figure is printed.
+let t_found = t_end - 20n
+let highs = 0
+foreach b bit0 bit1 bit2 bit3 bit4 bit5
+  meas tran bit_v find v($b) at=$&t_found
+  if bit_v gt 0
+    let highs = highs + 1
+  end
+end
+meas tran trial_v find v(trial) at=$&t_found
+if (highs gt 0) and (highs lt 6)
+  let residual_offset_mv = 1e3*trial_v
+  print residual_offset_mv
+else
+  echo offset search out of range: six decisions of one sign
+end
 
 * Decision time
 * Strobe at mid-rail to comp at mid-rail, the slower of the two 1 mV
@@ -204,17 +251,11 @@ let t_b = t1 + 3*half - 20n
 let t_d = t1 + 7*half - 20n
 meas tran rise_b trig v(strobe) val=$&mid td=$&t_b rise=1 targ v(comp) val=$&mid td=$&t_b cross=1
 meas tran fall_d trig v(strobe) val=$&mid td=$&t_d rise=1 targ v(comp) val=$&mid td=$&t_d cross=1
-meas tran alone_b trig v(strobe) val=$&mid td=$&t_b rise=1 targ v(comp_alone) val=$&mid td=$&t_b cross=1
-meas tran alone_d trig v(strobe) val=$&mid td=$&t_d rise=1 targ v(comp_alone) val=$&mid td=$&t_d cross=1
 let decision_ns = 1e9*rise_b
 if fall_d gt rise_b
   let decision_ns = 1e9*fall_d
 end
-let latch_decision_ns = 1e9*alone_b
-if alone_d gt alone_b
-  let latch_decision_ns = 1e9*alone_d
-end
-print decision_ns latch_decision_ns
+print decision_ns
 
 * Preamp time constant
 * Time to 63% of the -1 mV to +1 mV step, against the value just before

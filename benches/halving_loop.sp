@@ -33,6 +33,7 @@ Rbias   avdd_src ibias 10meg
 *   cycle   1    2    3    4    5         6    7    8    9
 *   step    sub  add  add  add  recharge  add  sub  sub  sub
 * The output goes 0, -0.4, -0.2, -0.1, -0.05, +0.35, +0.15, +0.05, 0 V.
+* The Y2 short opens half a gap after each Phi1 ends.
 .param h={vdd}
 Vpre  pre_src  0 pwl(0 {h} 0.5u {h} {0.5u+edge} 0)
 Vse   se_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0)
@@ -48,6 +49,15 @@ Vp1   p1_src   0 pwl(0 {h} {t1} {h} {t1+edge} 0
 +                    {t6+half+gap} 0 {t6+half+gap+edge} {h} {t7} {h} {t7+edge} 0
 +                    {t7+half+gap} 0 {t7+half+gap+edge} {h} {t8} {h} {t8+edge} 0
 +                    {t8+half+gap} 0 {t8+half+gap+edge} {h} {t9} {h} {t9+edge} 0
++                    {t9+half+gap} 0 {t9+half+gap+edge} {h})
+Vp1l  p1l_src  0 pwl(0 {h} {t1+gap/2} {h} {t1+gap/2+edge} 0
++                    {t1+half+gap} 0 {t1+half+gap+edge} {h} {t2+gap/2} {h} {t2+gap/2+edge} 0
++                    {t2+half+gap} 0 {t2+half+gap+edge} {h} {t3+gap/2} {h} {t3+gap/2+edge} 0
++                    {t3+half+gap} 0 {t3+half+gap+edge} {h} {t4+gap/2} {h} {t4+gap/2+edge} 0
++                    {t4+half+gap} 0 {t4+half+gap+edge} {h} {t6+gap/2} {h} {t6+gap/2+edge} 0
++                    {t6+half+gap} 0 {t6+half+gap+edge} {h} {t7+gap/2} {h} {t7+gap/2+edge} 0
++                    {t7+half+gap} 0 {t7+half+gap+edge} {h} {t8+gap/2} {h} {t8+gap/2+edge} 0
++                    {t8+half+gap} 0 {t8+half+gap+edge} {h} {t9+gap/2} {h} {t9+gap/2+edge} 0
 +                    {t9+half+gap} 0 {t9+half+gap+edge} {h})
 Vp2   p2_src   0 pwl(0 0
 +                    {t1+gap} 0 {t1+gap+edge} {h} {t1+half} {h} {t1+half+edge} 0
@@ -76,6 +86,7 @@ Bugb   ugb_src   0 v={h} - v(ug_src)
 Bconvb convb_src 0 v={h} - v(conv_src)
 Bslb   slb_src   0 v={h} - v(sl_src)
 Bp1b   p1b_src   0 v={h} - v(p1_src)
+Bp1lb  p1lb_src  0 v={h} - v(p1l_src)
 Bp2b   p2b_src   0 v={h} - v(p2_src)
 Bp2ab  p2ab_src  0 v={h} - v(p2a_src)
 Bp2sb  p2sb_src  0 v={h} - v(p2s_src)
@@ -91,6 +102,8 @@ Rsl    sl_src    sl     100
 Rslb   slb_src   slb    100
 Rp1    p1_src    p1     100
 Rp1b   p1b_src   p1b    100
+Rp1l   p1l_src   p1l    100
+Rp1lb  p1lb_src  p1lb   100
 Rp2    p2_src    p2     100
 Rp2b   p2b_src   p2b    100
 Rp2a   p2a_src   p2a    100
@@ -105,7 +118,7 @@ Xbias   ibias pbias avdd avss bias
 Xcore   ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n y2p y2n vcm ibias pbias avdd avss core
 Xintsw  ginp ginn sump sumn zp zn outp outn vcm pre preb se seb ug ugb conv convb avdd avss intsw
 Xrefsw  vrefp vrefn vcm x1p x1n x2p x2n y2p y2n sump sumn sl slb p1 p1b p2 p2b p2a p2ab p2s p2sb
-+       avdd avss refsw
++       p1l p1lb avdd avss refsw
 
 .csparam t1={t1}
 .csparam period={period}

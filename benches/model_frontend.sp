@@ -3,7 +3,7 @@ Front-end transient that sets the ratios and offsets of the converter model
 * model_frontend.sp   front-end transient for the converter model
 * ----------------------------------------------------------------------------
 .param vin_a=0.4 edge=5n
-.param t_s=2u t_in={t_s+3.75u} t_step={t_in+1.25u} t_b={t_step+22.5u}
+.param t_s=7.5u t_in={t_s+3.75u} t_step={t_in+1.25u} t_b={t_step+22.5u}
 .param t_end={t_b+t_s+1.25u}
 
 * supplies through 1 ohm
@@ -41,17 +41,19 @@ Vg0     gain0     0         0
 * ----------------------------------------------------------------------------
 * Controller phases
 * ----------------------------------------------------------------------------
-* Each frame is PhiS (preset in its first 0.5 us), then Phi_in, which frame B
-* cuts to half a cycle, enough at gain x1. Frame A adds the nine reference
+* Each frame is PhiS, then Phi_in, which frame B cuts to half a cycle, enough
+* at gain x1. PhiS keeps the controller's three cycles, the preset in the
+* first half: the offset that Coff stores depends on how far the common mode
+* has settled by its end. Frame A adds the nine reference
 * steps of a conversion of 0.4 V (code 768): two that subtract and seven that
 * add, each a Phi1 that resets C2 and a Phi2 that shares C1 with C2. The phase
 * driver makes the gaps and the early bottom-plate edge.
 .param h={dvdd}
-Vc_pre  c_pre_src  0 pwl(0 {h} 0.5u {h} {0.5u+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+0.5u} {h} {t_b+0.5u+edge} 0)
+Vc_pre  c_pre_src  0 pwl(0 {h} 1.25u {h} {1.25u+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+1.25u} {h} {t_b+1.25u+edge} 0)
 Vc_s    c_s_src    0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
 Vc_az   c_az_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_b} 0 {t_b+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
-Vc_ug   c_ug_src   0 pwl(0 0 0.5u 0 {0.5u+edge} {h} {t_s} {h} {t_s+edge} 0
-+                        {t_b+0.5u} 0 {t_b+0.5u+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
+Vc_ug   c_ug_src   0 pwl(0 0 1.25u 0 {1.25u+edge} {h} {t_s} {h} {t_s+edge} 0
++                        {t_b+1.25u} 0 {t_b+1.25u+edge} {h} {t_b+t_s} {h} {t_b+t_s+edge} 0)
 Vc_att  c_att_src  0 pwl(0 {h} {t_in} {h} {t_in+edge} 0 {t_b} 0 {t_b+edge} {h})
 Vc_conv c_conv_src 0 pwl(0 0 {t_s} 0 {t_s+edge} {h} {t_b} {h} {t_b+edge} 0 {t_b+t_s} 0 {t_b+t_s+edge} {h})
 Vc_p1   c_p1_src   0 pwl(0 {h} {t_s} {h} {t_s+edge} 0 {t_in} 0 {t_in+edge} {h} {t_step} {h} {t_step+edge} 0
@@ -104,14 +106,14 @@ Xbias     ibias pbias avdd avss bias
 Xcore     ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n y2p y2n vcm ibias pbias avdd avss core
 Xsampler  vinp vinn vcm sumn sump sl slb conv convb att attb gain2 gain1 gain0 avdd avss sampler
 Xrefsw    vrefp vrefn vcm x1p x1n x2p x2n y2p y2n sump sumn sl slb p1 p1b p2 p2b p2a p2ab p2s p2sb
-+         avdd avss refsw
++         p1l p1lb avdd avss refsw
 Xintsw    ginp ginn sump sumn zp zn outp outn vcm pre preb se seb ug ugb conv convb avdd avss intsw
 Xpreamp   outp outn vcm az azb conv convb pre_p pre_n ibias pbias avdd avss preamp
 Xlatch    pre_p pre_n strb comp avdd avss latch
 XCcomp    comp avss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 Xphase    c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb
 +         pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb
-+         dvdd dvss phasedrv
++         p1l p1lb dvdd dvss phasedrv
 
 * KLU solves this transient 1.6 times faster than the default solver, with
 * the same codes; no .noise runs in this deck, which KLU would break.

@@ -47,7 +47,7 @@ Xbias   ibias pbias avdd avss bias
 Xcore   ginp ginn outp outn sump sumn zp zn x1p x1n x2p x2n y2p y2n vcm ibias pbias avdd avss core
 Xintsw  ginp_ug ginn_ug sump sumn zp zn outp outn vcm pre preb se seb ug ugb conv convb avdd avss intsw
 Xrefsw  vrefp vrefn vcm x1p x1n x2p x2n y2p y2n sump sumn sl slb p1 p1b p2 p2b p2a p2ab p2s p2sb
-+       avdd avss refsw
++       p1 p1b avdd avss refsw
 Xpreamp outp outn vcm az azb conv convb pre_p pre_n ibias pbias avdd avss preamp
 
 * loop break at the OTA inputs, outside the core

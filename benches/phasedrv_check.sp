@@ -27,7 +27,7 @@ Vp2s c_p2s dvss pwl(0n 0 1800n 0 1801n {dvdd} 2200n {dvdd} 2201n 0)
 Vstrb c_strb dvss pwl(0n 0 1400n 0 1401n {dvdd} 1800n {dvdd} 1801n 0 2200n 0 2201n {dvdd} 2600n {dvdd} 2601n 0 3000n 0 3001n {dvdd} 3400n {dvdd} 3401n 0)
 
 * phase driver
-Xdrv c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb dvdd dvss phasedrv
+Xdrv c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb p1l p1lb dvdd dvss phasedrv
 
 * switch gate loads
 Cest_pre   pre   dvss 100f
@@ -46,6 +46,8 @@ Cest_conv  conv  dvss 150f
 Cest_convb convb dvss 150f
 Cest_p1    p1    dvss 100f
 Cest_p1b   p1b   dvss 100f
+Cest_p1l   p1l   dvss 100f
+Cest_p1lb  p1lb  dvss 100f
 Cest_p2    p2    dvss 100f
 Cest_p2b   p2b   dvss 100f
 Cest_p2a   p2a   dvss 100f
@@ -59,7 +61,7 @@ Cest_strb  strb  dvss 100f
 
 .control
 set num_threads=1
-save dvdd Vdd#branch c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb
+save dvdd Vdd#branch c_pre c_s c_az c_ug c_att c_conv c_p1 c_p2 c_p2a c_p2s c_strb pre preb se seb sl slb az azb ug ugb att attb conv convb p1 p1b p2 p2b p2a p2ab p2s p2sb strb p1l p1lb
 run
 
 let supply = v(dvdd)[0]
@@ -133,23 +135,23 @@ let gap_p2_p1_ns = 1e9
 foreach step 1 2 3 4
   if $step = 1
     set td = 1800n
-    set opening = ( p1 att )
+    set opening = ( p1 p1l att )
     set closing = ( p2 p2s )
   end
   if $step = 2
     set td = 2200n
     set opening = ( p2 p2s )
-    set closing = ( p1 )
+    set closing = ( p1 p1l )
   end
   if $step = 3
     set td = 2600n
-    set opening = ( p1 )
+    set opening = ( p1 p1l )
     set closing = ( p2 p2a )
   end
   if $step = 4
     set td = 3000n
     set opening = ( p2 p2a )
-    set closing = ( p1 )
+    set closing = ( p1 p1l )
   end
   let t_off = 0
   let t_on = 1
@@ -177,12 +179,35 @@ foreach step 1 2 3 4
   end
 end
 
+* Y2 short
+* The resets open at p1's 50% fall and the short at p1l's; the share and
+* the polarity cross close at the 50% rise of p2 or its polarity phase.
+let gap_reset_short_ns = 1e9
+let gap_short_share_ns = 1e9
+foreach td 1800n 2600n
+  let a = 1
+  let b = 1
+  let c = 1
+  let d = 1
+  meas tran a WHEN v(p1)=$&mid FALL=1 TD=$td
+  meas tran b WHEN v(p1l)=$&mid FALL=1 TD=$td
+  meas tran c WHEN v(p2)=$&mid RISE=1 TD=$td
+  meas tran d WHEN v(p2a)=$&mid RISE=1 TD=$td
+  if $td = 1800n
+    meas tran d WHEN v(p2s)=$&mid RISE=1 TD=$td
+  end
+  let g = (b - a) * 1e9
+  let gap_reset_short_ns = (gap_reset_short_ns + g - abs(gap_reset_short_ns - g)) / 2
+  let g = ((c + d - abs(c - d)) / 2 - b) * 1e9
+  let gap_short_share_ns = (gap_short_share_ns + g - abs(gap_short_share_ns - g)) / 2
+end
+
 * Edges and delays
 * Edges are 10% to 90% at the first rise and fall of every output and its
 * complement. Delays run from the input's 50% point to the output's.
 let edge_max_ns = 0
 let skew_max_ns = 0
-foreach x pre se sl az ug att conv p1 p2 p2a p2s
+foreach x pre se sl az ug att conv p1 p1l p2 p2a p2s
   let a = 1
   let b = 1
   let c = 1
@@ -259,6 +284,7 @@ end
 
 print gap_conv_s_ns gap_pre_ug_ns gap_se_sl_ns gap_s_conv_ns gap_p1_p2_ns gap_p2_p1_ns
 print gap_min_ns gap_max_ns
+print gap_reset_short_ns gap_short_share_ns
 print edge_max_ns skew_max_ns
 print rise_delay_min_ns rise_delay_max_ns fall_delay_max_ns sl_fall_delay_ns strb_delay_ns
 print idle_current_na

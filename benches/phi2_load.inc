@@ -33,5 +33,5 @@ Vrefn   vrefn   0   0.5
 * Cint feedback, C1 to C2 share and add, preamplifier input
 Xintsw  ginp ginn sump sumn zp zn outp outn vcm pre preb se seb ug ugb conv convb avdd avss intsw
 Xrefsw  vrefp vrefn vcm x1p x1n x2p x2n y2p y2n sump sumn sl slb p1 p1b p2 p2b p2a p2ab p2s p2sb
-+       avdd avss refsw
++       p1 p1b avdd avss refsw
 Xpreamp outp outn vcm az azb conv convb pre_p pre_n ibias pbias avdd avss preamp

@@ -247,6 +247,7 @@ def print_parameters(params, loop):
         ("step_misfit_uv", 1e6 * params.step_misfit),
         ("subtract_charge_mv", 1e3 * params.subtract_charge),
         ("add_charge_mv", 1e3 * params.add_charge),
+        ("polarity_charge_mv", 1e3 * (params.subtract_charge - params.add_charge)),
         ("ota_gain_db", 20 * math.log10(params.ota_gain)),
         ("transfer_offset_mv", 1e3 * params.transfer_offset),
         ("comp_offset_mv", 1e3 * params.comp_offset),

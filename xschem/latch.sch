@@ -166,7 +166,12 @@ N 1220 -810 1220 -770 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -740 0 1 {name=M18 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -740 0 0 {name=l37 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1260 -740 0 1 {name=l38 sig_type=std_logic lab=comp_b}
-N 1220 -710 1220 -670 {}
+N 1220 -710 1220 -700 {}
+N 1220 -700 1220 -670 {}
+N 1220 -700 1400 -700 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -670 0 0 {name=C12 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -640 0 1 {name=l100 sig_type=std_logic lab=avss}
+T {NOTE_C12} 1300 -610 0 0 0.2 0.2 {layer=13}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -640 0 0 {name=M19 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -640 0 1 {name=l39 sig_type=std_logic lab=avss}
 N 1220 -610 1220 -540 {}
@@ -190,7 +195,12 @@ N 1220 -310 1220 -270 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -240 0 1 {name=M22 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -240 0 0 {name=l43 sig_type=std_logic lab=avss}
 C {devices/lab_pin.sym} 1260 -240 0 1 {name=l44 sig_type=std_logic lab=comp}
-N 1220 -210 1220 -170 {}
+N 1220 -210 1220 -200 {}
+N 1220 -200 1220 -170 {}
+N 1220 -200 1400 -200 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -170 0 0 {name=C13 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -140 0 1 {name=l101 sig_type=std_logic lab=avss}
+T {NOTE_C13} 1300 -105 0 0 0.2 0.2 {layer=13}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=M23 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -140 0 1 {name=l45 sig_type=std_logic lab=avss}
 N 1220 -110 1220 0 {}
@@ -206,7 +216,7 @@ T {6 fF on each output, so that
 the stack nodes stay within
 0.2 V of the rails with comp
 unloaded, as the controller's
-input bridge leaves it} 1300 -620 0 0 0.2 0.2 {layer=13}
+input bridge leaves it} 1420 -530 0 0 0.2 0.2 {layer=13}
 T {cross-coupled NANDs hold comp
 while the strobe is low. The
 feedback gate sits next to the

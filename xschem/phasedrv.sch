@@ -9,8 +9,10 @@ phasedrv.sch   non-overlapping switch phases and complements
 --------------------------------------------------------------} -440 -460 0 0 0.3 0.3 {}
 T {Each phase rises two delay stages after its controller edge and falls at once, so
 phases that follow each other never overlap. sl falls one stage after se, so the
-summing side opens before the input side (bottom-plate sampling). p2a and p2s
-take the timing of p2.} -440 880 0 0 0.25 0.25 {layer=8}
+summing side opens before the input side (bottom-plate sampling). p1l, the Y2 short,
+falls one stage after p1, and the last stage of p2 starts only once p1lb is high,
+so the share and the polarity cross close one stage after the short has opened.
+p2a and p2s take the timing of p2.} -440 880 0 0 0.25 0.25 {layer=8}
 T {ports} -440 -340 0 0 0.3 0.3 {layer=8}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=c_pre}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=c_s}
@@ -48,21 +50,35 @@ C {devices/opin.sym} -200 270 0 0 {name=p33 lab=p2ab}
 C {devices/opin.sym} -200 300 0 0 {name=p34 lab=p2s}
 C {devices/opin.sym} -200 330 0 0 {name=p35 lab=p2sb}
 C {devices/opin.sym} -200 360 0 0 {name=p36 lab=strb}
+C {devices/opin.sym} -200 390 0 0 {name=p37 lab=p1l}
+C {devices/opin.sym} -200 420 0 0 {name=p38 lab=p1lb}
 
 T {delay lines, two stages each} 60 -120 0 0 0.3 0.3 {layer=8}
 N 60 0 140 0 {}
-N 260 0 300 0 {}
-N 300 0 340 0 {}
+N 260 0 280 0 {}
+N 320 0 340 0 {}
 N 460 0 520 0 {}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l1 lab=c_pre,c_s,c_az,c_ug,c_att,c_conv,c_p1,c_p2}
 C {delaystage.sym} 200 0 0 0 {name=XD1[7:0]}
 C {devices/lab_pin.sym} 200 -50 0 0 {name=l2 lab=dvdd}
 C {devices/lab_pin.sym} 200 50 0 0 {name=l3 lab=dvss}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l4 lab=t1_pre,t1_s,t1_az,t1_ug,t1_att,t1_conv,t1_p1,t1_p2}
-C {delaystage.sym} 400 0 0 0 {name=XD2[7:0]}
+C {devices/lab_pin.sym} 280 0 0 1 {name=l4 lab=t1_pre,t1_s,t1_az,t1_ug,t1_att,t1_conv,t1_p1,t1_p2}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l36 lab=t1_pre,t1_s,t1_az,t1_ug,t1_att,t1_conv,t1_p1}
+C {delaystage.sym} 400 0 0 0 {name=XD2[6:0]}
 C {devices/lab_pin.sym} 400 -50 0 0 {name=l5 lab=dvdd}
 C {devices/lab_pin.sym} 400 50 0 0 {name=l6 lab=dvss}
-C {devices/lab_pin.sym} 520 0 0 1 {name=l7 lab=t2_pre,t2_s,t2_az,t2_ug,t2_att,t2_conv,t2_p1,t2_p2}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l7 lab=t2_pre,t2_s,t2_az,t2_ug,t2_att,t2_conv,t2_p1}
+
+T {Phi2 released by the Y2 short's gate} 60 110 0 0 0.2 0.2 {layer=13}
+N 320 150 340 150 {}
+N 320 170 340 170 {}
+N 460 150 520 150 {}
+C {devices/lab_pin.sym} 320 150 0 0 {name=l37 lab=t1_p2}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l38 lab=p1lb}
+C {delaygate.sym} 400 150 0 0 {name=XG1}
+C {devices/lab_pin.sym} 400 100 0 0 {name=l39 lab=dvdd}
+C {devices/lab_pin.sym} 400 200 0 0 {name=l52 lab=dvss}
+C {devices/lab_pin.sym} 520 150 0 1 {name=l53 lab=t2_p2}
 
 T {PhiS late fall} 60 200 0 0 0.3 0.3 {layer=8}
 N 20 300 60 300 {}
@@ -102,19 +118,58 @@ C {devices/lab_pin.sym} 380 380 0 1 {name=l18 lab=dvss}
 C {devices/lab_pin.sym} 440 300 0 1 {name=l19 lab=s_late}
 T {back to PhiS polarity} 300 400 0 0 0.2 0.2 {layer=13}
 
+T {Phi1 late fall} 60 1000 0 0 0.3 0.3 {layer=8}
+N 20 1100 60 1100 {}
+N 60 1050 60 1100 {}
+N 60 1100 60 1150 {}
+N 60 1050 80 1050 {}
+N 60 1150 80 1150 {}
+N 120 1080 120 1100 {}
+N 120 1100 120 1120 {}
+N 120 1100 140 1100 {}
+N 260 1100 320 1100 {}
+N 320 1050 320 1100 {}
+N 320 1100 320 1150 {}
+N 320 1050 340 1050 {}
+N 320 1150 340 1150 {}
+N 380 1080 380 1100 {}
+N 380 1100 380 1120 {}
+N 380 1100 440 1100 {}
+C {devices/lab_pin.sym} 20 1100 0 0 {name=l54 lab=c_p1}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1050 0 0 {name=M9 L=0.25 W=1.2 nf=1 sa=0 sb=0 sd=0 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1020 0 1 {name=l55 lab=dvdd}
+C {devices/lab_pin.sym} 120 1050 0 1 {name=l56 lab=dvdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1150 0 0 {name=M10 L=0.15 W=0.42 nf=1 sa=0 sb=0 sd=0 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 1150 0 1 {name=l57 lab=dvss}
+C {devices/lab_pin.sym} 120 1180 0 1 {name=l58 lab=dvss}
+T {inverts Phi1 so its fall
+is timed by a long nMOS} 0 1200 0 0 0.2 0.2 {layer=13}
+C {delaystage.sym} 200 1100 0 0 {name=XD4}
+C {devices/lab_pin.sym} 200 1050 0 0 {name=l59 lab=dvdd}
+C {devices/lab_pin.sym} 200 1150 0 0 {name=l60 lab=dvss}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1050 0 0 {name=M11 L=0.25 W=1.2 nf=1 sa=0 sb=0 sd=0 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1020 0 1 {name=l61 lab=dvdd}
+C {devices/lab_pin.sym} 380 1050 0 1 {name=l62 lab=dvdd}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1150 0 0 {name=M12 L=0.15 W=0.42 nf=1 sa=0 sb=0 sd=0 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1150 0 1 {name=l63 lab=dvss}
+C {devices/lab_pin.sym} 380 1180 0 1 {name=l64 lab=dvss}
+C {devices/lab_pin.sym} 440 1100 0 1 {name=l65 lab=p1_late}
+T {back to Phi1 polarity} 300 1200 0 0 0.2 0.2 {layer=13}
+
 T {gated drivers, one a phase} 700 -120 0 0 0.3 0.3 {layer=8}
 N 680 -20 740 -20 {}
 N 680 20 740 20 {}
 N 860 -20 920 -20 {}
 N 860 20 920 20 {}
-C {devices/lab_pin.sym} 680 -20 0 0 {name=l20 lab=c_pre,c_s,s_late,c_az,c_ug,c_att,c_conv,c_p1,c_p2,c_p2a,c_p2s}
-C {devices/lab_pin.sym} 680 20 0 0 {name=l21 lab=t2_pre,t2_s,t2_s,t2_az,t2_ug,t2_att,t2_conv,t2_p1,t2_p2,t2_p2,t2_p2}
-C {phaseout.sym} 800 0 0 0 {name=XO[10:0]}
+C {devices/lab_pin.sym} 680 -20 0 0 {name=l20 lab=p1_late,c_pre,c_s,s_late,c_az,c_ug,c_att,c_conv,c_p1,c_p2,c_p2a,c_p2s}
+C {devices/lab_pin.sym} 680 20 0 0 {name=l21 lab=t2_p1,t2_pre,t2_s,t2_s,t2_az,t2_ug,t2_att,t2_conv,t2_p1,t2_p2,t2_p2,t2_p2}
+C {phaseout.sym} 800 0 0 0 {name=XO[11:0]}
 C {devices/lab_pin.sym} 800 -60 0 0 {name=l22 lab=dvdd}
 C {devices/lab_pin.sym} 800 60 0 0 {name=l23 lab=dvss}
-C {devices/lab_pin.sym} 920 -20 0 1 {name=l24 lab=pre,se,sl,az,ug,att,conv,p1,p2,p2a,p2s}
-C {devices/lab_pin.sym} 920 20 0 1 {name=l25 lab=preb,seb,slb,azb,ugb,attb,convb,p1b,p2b,p2ab,p2sb}
-T {edges under 1 ns into 150 fF of switch gates} 700 90 0 0 0.2 0.2 {layer=13}
+C {devices/lab_pin.sym} 920 -20 0 1 {name=l24 lab=p1l,pre,se,sl,az,ug,att,conv,p1,p2,p2a,p2s}
+C {devices/lab_pin.sym} 920 20 0 1 {name=l25 lab=p1lb,preb,seb,slb,azb,ugb,attb,convb,p1b,p2b,p2ab,p2sb}
+T {edges under 1 ns into 150 fF of switch gates;
+p1l rises with p1 and falls one stage after it} 700 90 0 0 0.2 0.2 {layer=13}
 
 T {strobe buffer} 60 540 0 0 0.3 0.3 {layer=8}
 N 20 640 60 640 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 480 100 480 {}
-L 4 -100 -20 -100 480 {}
-L 4 100 -20 100 480 {}
+L 4 -100 500 100 500 {}
+L 4 -100 -20 -100 500 {}
+L 4 100 -20 100 500 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=c_pre dir=in}
 L 7 -120 0 -100 0 {}
 T {c_pre} -95 -6 0 0 0.2 0.2 {}
@@ -113,11 +113,17 @@ T {p2sb} 95 414 0 1 0.2 0.2 {}
 B 5 117.5 437.5 122.5 442.5 {name=strb dir=out}
 L 7 100 440 120 440 {}
 T {strb} 95 434 0 1 0.2 0.2 {}
+B 5 117.5 457.5 122.5 462.5 {name=p1l dir=out}
+L 7 100 460 120 460 {}
+T {p1l} 95 454 0 1 0.2 0.2 {}
+B 5 117.5 477.5 122.5 482.5 {name=p1lb dir=out}
+L 7 100 480 120 480 {}
+T {p1lb} 95 474 0 1 0.2 0.2 {}
 B 5 -2.5 -42.5 2.5 -37.5 {name=dvdd dir=inout}
 L 7 0 -40 0 -20 {}
 T {dvdd} 4 -18 0 0 0.2 0.2 {}
-B 5 -2.5 497.5 2.5 502.5 {name=dvss dir=inout}
-L 7 0 480 0 500 {}
-T {dvss} 4 464 0 0 0.2 0.2 {}
-T {@symname} -60 485 0 0 0.3 0.3 {}
+B 5 -2.5 517.5 2.5 522.5 {name=dvss dir=inout}
+L 7 0 500 0 520 {}
+T {dvss} 4 484 0 0 0.2 0.2 {}
+T {@symname} -60 505 0 0 0.3 0.3 {}
 T {@name} 105 -35 0 0 0.2 0.2 {}

@@ -7,10 +7,10 @@ E {}
 T {------------------------------------------------------------------
 refsw.sch   reference divider and polarity switches
 ------------------------------------------------------------------} -460 -330 0 0 0.4 0.4 {layer=4}
-L 4 -520 -380 1660 -380 {}
-L 4 -520 1780 1660 1780 {}
+L 4 -520 -380 2300 -380 {}
+L 4 -520 1780 2300 1780 {}
 L 4 -520 -380 -520 1780 {}
-L 4 1660 -380 1660 1780 {}
+L 4 2300 -380 2300 1780 {}
 
 T {Ports} -460 -200 0 0 0.3 0.3 {layer=8}
 C {devices/ipin.sym} -300 -120 0 0 {name=p1 lab=vrefp}
@@ -34,14 +34,16 @@ C {devices/ipin.sym} -300 600 0 0 {name=p18 lab=p2a}
 C {devices/ipin.sym} -300 640 0 0 {name=p19 lab=p2ab}
 C {devices/ipin.sym} -300 680 0 0 {name=p20 lab=p2s}
 C {devices/ipin.sym} -300 720 0 0 {name=p21 lab=p2sb}
+C {devices/ipin.sym} -300 760 0 0 {name=p40 lab=p1l}
+C {devices/ipin.sym} -300 800 0 0 {name=p41 lab=p1lb}
 C {devices/iopin.sym} -300 780 0 1 {name=p22 lab=avdd}
 C {devices/iopin.sym} -300 820 0 1 {name=p23 lab=avss}
 
 T {C1 reference charge} -40 -200 0 0 0.3 0.3 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNrefp L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNrefp L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=sl}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 2 0 {name=MPrefp L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 2 0 {name=MPrefp L=0.35 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l3 sig_type=std_logic lab=slb}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l4 sig_type=std_logic lab=avdd}
 N 20 -50 20 -30 {}
@@ -52,10 +54,10 @@ N 20 -50 300 -50 {}
 N 20 50 300 50 {}
 C {devices/lab_pin.sym} 300 -50 0 1 {name=l5 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 300 50 0 1 {name=l6 sig_type=std_logic lab=x1p}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNrefn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNrefn L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l7 sig_type=std_logic lab=sl}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l8 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 0 2 0 {name=MPrefn L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 0 2 0 {name=MPrefn L=0.35 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1140 0 0 1 {name=l9 sig_type=std_logic lab=slb}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l10 sig_type=std_logic lab=avdd}
 N 820 -50 820 -30 {}
@@ -100,13 +102,18 @@ N 820 350 1100 350 {}
 C {devices/lab_pin.sym} 1100 250 0 1 {name=l23 sig_type=std_logic lab=x1n}
 C {devices/lab_pin.sym} 1100 350 0 1 {name=l24 sig_type=std_logic lab=x2n}
 T {one switch between X1 and X2,
-so its junctions load both alike} 1300 260 0 0 0.2 0.2 {layer=13}
+so its junctions load both alike.
+Share and cross at the minimum settle
+C1 in series with C2 through 52 kOhm
+at 0.9 V at ss_1v62_0c in 26 ns, a
+tenth of Phi2 at 1.7 MHz. Wider, their
+channel charge grows the step error} 1300 260 0 0 0.2 0.2 {layer=13}
 
 T {C2 reset} -40 430 0 0 0.3 0.3 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNrstxp L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MNrstxp L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l25 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l26 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 600 2 0 {name=MPrstxp L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 600 2 0 {name=MPrstxp L=0.35 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 600 0 1 {name=l27 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 300 600 0 0 {name=l28 sig_type=std_logic lab=avdd}
 N 20 550 20 570 {}
@@ -117,10 +124,10 @@ N 20 550 300 550 {}
 N 20 650 300 650 {}
 C {devices/lab_pin.sym} 300 550 0 1 {name=l29 sig_type=std_logic lab=x2p}
 C {devices/lab_pin.sym} 300 650 0 1 {name=l30 sig_type=std_logic lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MNrstxn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=MNrstxn L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l31 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l32 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 600 2 0 {name=MPrstxn L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 600 2 0 {name=MPrstxn L=0.35 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1140 600 0 1 {name=l33 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 1100 600 0 0 {name=l34 sig_type=std_logic lab=avdd}
 N 820 550 820 570 {}
@@ -131,10 +138,10 @@ N 820 550 1100 550 {}
 N 820 650 1100 650 {}
 C {devices/lab_pin.sym} 1100 550 0 1 {name=l35 sig_type=std_logic lab=x2n}
 C {devices/lab_pin.sym} 1100 650 0 1 {name=l36 sig_type=std_logic lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MNrstyp L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MNrstyp L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l37 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l38 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 800 2 0 {name=MPrstyp L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 800 2 0 {name=MPrstyp L=0.35 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 800 0 1 {name=l39 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 300 800 0 0 {name=l40 sig_type=std_logic lab=avdd}
 N 20 750 20 770 {}
@@ -145,10 +152,10 @@ N 20 750 300 750 {}
 N 20 850 300 850 {}
 C {devices/lab_pin.sym} 300 750 0 1 {name=l41 sig_type=std_logic lab=y2p}
 C {devices/lab_pin.sym} 300 850 0 1 {name=l42 sig_type=std_logic lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MNrstyn L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MNrstyn L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l43 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 820 800 0 1 {name=l44 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 800 2 0 {name=MPrstyn L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 800 2 0 {name=MPrstyn L=0.35 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1140 800 0 1 {name=l45 sig_type=std_logic lab=p1b}
 C {devices/lab_pin.sym} 1100 800 0 0 {name=l46 sig_type=std_logic lab=avdd}
 N 820 750 820 770 {}
@@ -162,7 +169,11 @@ C {devices/lab_pin.sym} 1100 850 0 1 {name=l48 sig_type=std_logic lab=vcm}
 T {X2 switch mirrors the reference
 switch on X1. The Y2 switch sits on
 the summing-side plate and carries
-no ratio weight} 1300 560 0 0 0.2 0.2 {layer=13}
+no ratio weight. Twice the minimum:
+12.4 kOhm a gate at 0.9 V at
+ss_1v62_0c, so C2 resets through
+25 kOhm in 25 ns, under a tenth of
+the 268 ns Phi1 at 1.7 MHz} 1300 560 0 0 0.2 0.2 {layer=13}
 
 T {Add polarity} -40 930 0 0 0.3 0.3 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MNaddp L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -261,3 +272,28 @@ N 1000 1710 1000 1730 {}
 C {devices/lab_pin.sym} 1000 1730 0 1 {name=l84 sig_type=std_logic lab=avss}
 T {8 fF on every plate, equal on X1
 and X2, until the block is drawn} 1300 1650 0 0 0.2 0.2 {layer=13}
+
+T {Y2 short} 1760 630 0 0 0.3 0.3 {layer=8}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=MNshy L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l90 sig_type=std_logic lab=p1l}
+C {devices/lab_pin.sym} 1820 800 0 1 {name=l91 sig_type=std_logic lab=avss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 800 2 0 {name=MPshy L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2140 800 0 1 {name=l92 sig_type=std_logic lab=p1lb}
+C {devices/lab_pin.sym} 2100 800 0 0 {name=l93 sig_type=std_logic lab=avdd}
+N 1820 750 1820 770 {}
+N 2100 750 2100 770 {}
+N 1820 830 1820 850 {}
+N 2100 830 2100 850 {}
+N 1820 750 2100 750 {}
+N 1820 850 2100 850 {}
+C {devices/lab_pin.sym} 2100 750 0 1 {name=l94 sig_type=std_logic lab=y2p}
+C {devices/lab_pin.sym} 2100 850 0 1 {name=l95 sig_type=std_logic lab=y2n}
+T {closed with p1 and opened one delay
+stage after it, so the resets' mismatched
+channel charge is shared between the
+sides before the plates float, and the
+polarity cross finds no difference to
+turn into a step error. One gate splits
+its own charge evenly, so it stays at the
+minimum: 26 kOhm into the 30 fF of each
+plate equalizes them in under 1 ns} 1760 890 0 0 0.2 0.2 {layer=13}

@@ -12,9 +12,9 @@ V {}
 S {}
 E {}
 L 4 -100 -140 100 -140 {}
-L 4 -100 260 100 260 {}
-L 4 -100 -140 -100 260 {}
-L 4 100 -140 100 260 {}
+L 4 -100 270 100 270 {}
+L 4 -100 -140 -100 270 {}
+L 4 100 -140 100 270 {}
 B 5 -122.5 -122.5 -117.5 -117.5 {name=vrefp dir=in}
 L 7 -120 -120 -100 -120 {}
 T {vrefp} -95 -126 0 0 0.2 0.2 {}
@@ -78,11 +78,17 @@ T {p2s} -95 194 0 0 0.2 0.2 {}
 B 5 -122.5 217.5 -117.5 222.5 {name=p2sb dir=in}
 L 7 -120 220 -100 220 {}
 T {p2sb} -95 214 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=p1l dir=in}
+L 7 -120 240 -100 240 {}
+T {p1l} -95 234 0 0 0.2 0.2 {}
+B 5 -122.5 257.5 -117.5 262.5 {name=p1lb dir=in}
+L 7 -120 260 -100 260 {}
+T {p1lb} -95 254 0 0 0.2 0.2 {}
 B 5 -2.5 -162.5 2.5 -157.5 {name=avdd dir=inout}
 L 7 0 -160 0 -140 {}
 T {avdd} 5 -136 0 0 0.2 0.2 {}
 B 5 -2.5 277.5 2.5 282.5 {name=avss dir=inout}
-L 7 0 260 0 280 {}
+L 7 0 270 0 280 {}
 T {avss} 5 244 0 0 0.2 0.2 {}
-T {@symname} -40 265 0 0 0.25 0.25 {}
+T {@symname} -10 235 0 0 0.25 0.25 {}
 T {@name} 105 -155 0 0 0.2 0.2 {}
