@@ -207,3 +207,23 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - The first CI run with the 12-bit rows took 35.3 minutes on 8 cores, over the 30 minutes that CI is given: 22.6 minutes for the rows and 10.5 for the planted faults.
      - The 25 conversions of codes12_corners and the 12-bit transistor conversions of model12_agreement added about 40 minutes of CPU time, and each startup fault reruns its five corners one after another, about 2 minutes each.
      - The convert and gain8 benches run at reltol 3e-4 with a 25 ns step ceiling, which moved every residue of the five 12-bit conversions at tt_1v80_27c by 1 uV or less and left the codes the same, and the startup bench at reltol 1e-3, which left its first code and common mode the same. The model's step fit keeps reltol 1e-4, since at 3e-4 its halving error moved by up to 0.0012%. The next CI run took 24.0 minutes, with the same verdicts and every row's worst figure the same.
+   * - 49
+     - With the reference switches resized, the fitted step charges of one sample moved by up to 0.17 mV with the time at which the model bench ended PhiS, and the OTA's output common mode was still moving at that time (-77 mV, then -46 mV from vcm).
+     - benches/model_frontend.sp held PhiS for 2 us with a 0.5 us preset, while the controller holds it for three cycles (7.5 us) with a 1.25 us preset. The unity-gain switches opened on an OTA whose common mode had not settled, and the Coff current through the se switches and the common-mode-to-differential conversion of the loop left up to 0.17 mV between the summing nodes, which each share turns into a step charge (entry 47).
+     - The bench takes the controller's PhiS: 7.5 us, the preset for 1.25 us and unity gain from 1.25 us. Over the 25 samples of sndr_model with the new switches, the largest difference between the polarities' step charges fell from 0.348 to 0.212 mV and the lowest 10-bit SNDR rose from 56.94 to 57.10 dB.
+   * - 50
+     - At the rate-11 period of 0.59 us, the halving bench's three shares in a row read up to +0.028% at ss_1v62_0c on the last share and less on the first, with every switch already wide enough to settle.
+     - Each share carries a fixed charge from its switches, and as X1 halves from share to share, that charge grows as a fraction of the voltage. A ratio taken share by share mixes the two.
+     - The bench fits x_k = r x_(k-1) + e over the three shares by least squares and prints the error of r as halving_error_pct and e as share_offset_mv. A C2 reset left unfinished carries part of the last voltage and so still shows in r. The fitted error is -0.007 to +0.015% at the five corners.
+   * - 51
+     - With the minimum refsw switches, the halving bench at a 0.59 us period read +0.147% on the second share at ss_1v62_0c.
+     - At ss_1v62_0c a minimum transmission gate at 0.9 V measures about 26 kOhm, so C2 resets through 52 kOhm with a time constant of 52 ns. Phi1 at a 1.7 MHz clock leaves about five time constants, and part of C2's last voltage is carried into the next share.
+     - The C2 resets and the reference switch are twice the minimum (12.4 kOhm each at 0.9 V at ss_1v62_0c, 25 ns for the reset). The share and the polarity cross stay at the minimum (26 ns for C1 in series with C2), since their channel charge grows with their width (entry 52). The fitted halving error at 0.59 us is within 0.015% at every corner (halving_rate11).
+   * - 52
+     - Three other sizings of refsw were rejected on the model bench without mismatch: resets three times and share and cross twice the minimum gave step charges of -0.044 and +0.055 mV at ff_1v98_70c, and removing the Y2 resets or replacing the X2 and Y2 resets by shorts of each plate pair gave halving errors of 0.11 to 0.22% and step misfits of 17 to 37 uV. Two trials left the step charge almost as it was: the polarity cross moved to the X side (0.348 to 0.294 mV in the worst sample) and se switches four times wider (no change with the longer PhiS).
+     - The wider share and cross add channel charge of their own, and a C2 that is not returned to vcm carries its common-mode charge into the next share. The cross on either side meets the same difference between the summing nodes (entry 47).
+     - Resets and reference switch twice the minimum, share and cross at the minimum, the Y2 resets kept (entry 51). The trials were reverted.
+   * - 53
+     - The first planted fault for the new Phi2 release, which took the delay gate's enable from p1b in place of p1lb, was not caught: the gap from the short's opening to the share's closing fell only from 9.22 to 8.84 ns at tt_1v80_27c.
+     - Phi2's rise is set mostly by its own two delay stages, which at tt_1v80_27c end after p1lb rises, so an enable taken from the earlier p1b moved the share's closing by only 0.4 ns and left the gap far inside the row.
+     - The fault in tests/faults/reset_short_gap.patch takes the short's gate from the controller's c_p1 instead of the delayed p1_late, a slip that leaves the short closing and opening with the resets. The reset_short_gap row reads 0 ns at tt_1v80_27c and ff_1v98_0c on it, and the fault's run fails that row.

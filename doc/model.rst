@@ -43,7 +43,7 @@ The model bench simulates two decks through the run's header and cells (the extr
    * - Parameter
      - Source
    * - G, transfer offset
-     - benches/model_frontend.sp: two frames of PhiS and Phi_in, at vin = 0.4 V and at zero, through the real phase driver
+     - benches/model_frontend.sp: two frames of PhiS (three clock cycles, as the controller holds it) and Phi_in, at vin = 0.4 V and at zero, through the real phase driver
    * - r, c, step charge
      - the same deck: frame A goes on through the nine steps of a conversion of 0.4 V (two subtracting, seven adding); frame B cuts Phi_in to half a cycle, and the output at the end of each Phi1 is fitted to A r^k + E by least squares, with one E for each polarity; the misfit is printed and must stay under 1 mV rms
    * - A
