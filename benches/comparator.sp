@@ -129,7 +129,7 @@ set num_threads=1
 * every node of the preamplifier and the latch: the internal nets of
 * build/xschem/preamp.spice and latch.spice and the outputs they drive
 set pnodes = ( gate_p gate_n mid_p mid_n net1 net2 net3 net4 net5 net6 net7 net8 net9 net10 net11 net12 net13 net14 net15 net16 net17 )
-set lnodes = ( strobe_b latch_p latch_n comp_b net1 net2 net3 net4 net5 net6 net7 )
+set lnodes = ( strobe_b lvdd latch_p latch_n comp_b net1 net2 net3 net4 net5 net6 net7 )
 save v(pre_p) v(pre_n) v(strobe) v(comp) v(trial) v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5)
 foreach n $pnodes
   save v(xdut.xpreamp.$n)
@@ -209,53 +209,92 @@ let node_under_v = node_lo
 print node_over_v node_under_v
 echo highest node: $hi_name, lowest node: $lo_name
 
+* The output latch's NAND stack nodes on their own, which float whenever
+* both devices of a stack are off
+let stack_under_v = vecmin(v(xdut.xlatch.net6))
+if vecmin(v(xdut.xlatch.net7)) lt stack_under_v
+  let stack_under_v = vecmin(v(xdut.xlatch.net7))
+end
+print stack_under_v
+
 * Wrong decisions
-* Each decision is read 10 ns before its strobe falls.
+* Each decision is read 10 ns before its strobe falls. A failed measure keeps
+* its old value, so each read starts at -1 and a decision that cannot be read
+* leaves the figure unprinted.
 compose expect values 0 1 1 0 1
 let decision_errors = 0
+let judged = 0
 let k = 0
 while k lt 5
   let t_judge = t1 + (2*k + 2)*half - 10n
+  let comp_v = -1
   meas tran comp_v find v(comp) at=$&t_judge
-  if (comp_v gt mid) ne expect[k]
-    let decision_errors = decision_errors + 1
+  if comp_v gt -0.5
+    let judged = judged + 1
+    if (comp_v gt mid) ne expect[k]
+      let decision_errors = decision_errors + 1
+    end
   end
   let k = k + 1
 end
-print decision_errors
+if judged eq 5
+  print decision_errors
+else
+  echo a decision of comp could not be read
+end
 
 * Residual offset
 * The trial input after the sixth decision, within 0.0625 mV of the input
-* at which comp turns. Six decisions of one sign leave the offset outside
-* the search, and no figure is printed.
+* at which comp turns. Every bit must have been taken at +-1 V, and six
+* decisions of one sign leave the offset outside the search. In either case
+* no figure is printed.
 let t_found = t_end - 20n
 let highs = 0
+let lows = 0
 foreach b bit0 bit1 bit2 bit3 bit4 bit5
+  let bit_v = 0
   meas tran bit_v find v($b) at=$&t_found
-  if bit_v gt 0
+  if bit_v gt 0.5
     let highs = highs + 1
   end
+  if bit_v lt -0.5
+    let lows = lows + 1
+  end
 end
+let trial_v = 1
 meas tran trial_v find v(trial) at=$&t_found
-if (highs gt 0) and (highs lt 6)
-  let residual_offset_mv = 1e3*trial_v
-  print residual_offset_mv
+if (highs + lows ne 6) or (abs(trial_v) gt 4m)
+  echo offset search incomplete: $&highs high and $&lows low bits
 else
-  echo offset search out of range: six decisions of one sign
+  if (highs eq 6) or (lows eq 6)
+    echo offset search out of range: six decisions of one sign
+  else
+    let residual_offset_mv = 1e3*trial_v
+    print residual_offset_mv
+  end
 end
 
 * Decision time
 * Strobe at mid-rail to comp at mid-rail, the slower of the two 1 mV
-* decisions. Each follows a decision of the other sign, so comp must toggle.
+* decisions. Each follows a decision of the other sign, so comp must toggle
+* before its strobe falls. A later crossing belongs to another decision, and
+* then no figure is printed.
 let t_b = t1 + 3*half - 20n
 let t_d = t1 + 7*half - 20n
+let rise_b = -1
+let fall_d = -1
 meas tran rise_b trig v(strobe) val=$&mid td=$&t_b rise=1 targ v(comp) val=$&mid td=$&t_b cross=1
 meas tran fall_d trig v(strobe) val=$&mid td=$&t_d rise=1 targ v(comp) val=$&mid td=$&t_d cross=1
-let decision_ns = 1e9*rise_b
-if fall_d gt rise_b
-  let decision_ns = 1e9*fall_d
+let turned = (rise_b gt 0) and (rise_b lt half) and (fall_d gt 0) and (fall_d lt half)
+if turned
+  let decision_ns = 1e9*rise_b
+  if fall_d gt rise_b
+    let decision_ns = 1e9*fall_d
+  end
+  print decision_ns
+else
+  echo a 1 mV decision did not turn comp
 end
-print decision_ns
 
 * Preamp time constant
 * Time to 63% of the -1 mV to +1 mV step, against the value just before
@@ -264,9 +303,15 @@ let t_settled = t1 + 9*half - 10n
 meas tran before find pre_diff at=$&t5
 meas tran settled find pre_diff at=$&t_settled
 let target = before + 0.632*(settled - before)
+let t63 = 0
 meas tran t63 when pre_diff=$&target td=$&t5 rise=1
-let preamp_tau_ns = 1e9*(t63 - t5)
 let preamp_out_mv = 1e3*settled
-print preamp_tau_ns preamp_out_mv
+print preamp_out_mv
+if t63 gt t5
+  let preamp_tau_ns = 1e9*(t63 - t5)
+  print preamp_tau_ns
+else
+  echo the preamp output did not reach 63% of its step
+end
 .endc
 .end

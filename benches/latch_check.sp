@@ -62,24 +62,35 @@ let mid = supply/2
 
 * Wrong decisions
 * Each decision is read 10 ns before its strobe falls and must take the sign
-* of the input.
+* of the input. Each read starts at -1, so that a failed measure leaves the
+* figure unprinted.
 compose expect values 0 1 0 1 0
 let latch_errors = 0
+let judged = 0
 let k = 0
 while k lt 5
   let t_judge = t1 + (2*k + 2)*half - 10n
+  let comp_v = -1
   meas tran comp_v find v(comp) at=$&t_judge
-  if (comp_v gt mid) ne expect[k]
-    let latch_errors = latch_errors + 1
+  if comp_v gt -0.5
+    let judged = judged + 1
+    if (comp_v gt mid) ne expect[k]
+      let latch_errors = latch_errors + 1
+    end
   end
   let k = k + 1
 end
-print latch_errors
+if judged eq 5
+  print latch_errors
+else
+  echo a decision of comp could not be read
+end
 
 * Decision time
 * Strobe at mid-rail to comp at mid-rail, the slowest of the five decisions,
-* each of which turns comp. A failed measure keeps its old value, so each
-* starts at -1 and a decision that never turns leaves the figure unprinted.
+* each of which turns comp before its strobe falls. A failed measure keeps
+* its old value, so each starts at -1, and a decision that does not turn in
+* time leaves the figure unprinted.
 let latch_decision_ns = 0
 let turned = 0
 let k = 0
@@ -87,7 +98,7 @@ while k lt 5
   let t_from = t1 + (2*k + 1)*half - 20n
   let turn = -1
   meas tran turn trig v(strobe) val=$&mid td=$&t_from rise=1 targ v(comp) val=$&mid td=$&t_from cross=1
-  if turn gt 0
+  if (turn gt 0) and (turn lt half)
     let turned = turned + 1
     if 1e9*turn gt latch_decision_ns
       let latch_decision_ns = 1e9*turn

@@ -60,12 +60,17 @@ Each command was ``signoff sim signoff/damsac.toml BENCH`` with the crossing's o
    * - phasedrv
      - phasedrv_check gap_min_ns, gap_max_ns
      - 3 to 30 ns
-     - 7.55, 16.33
-     - 7.74, 16.61
+     - 7.55, 16.14
+     - 7.75, 16.40
+   * - phasedrv
+     - phasedrv_check gap_reset_short_ns, gap_short_share_ns
+     - 3 to 30 ns
+     - 8.15, 9.37
+     - 8.27, 9.37
    * - phasedrv
      - phasedrv_check edge_max_ns
      - 2 ns or less
-     - 0.76
+     - 0.77
      - 0.65
    * - cmfb
      - cmfb_loop phase_margin_deg at vdiff 0 and 0.8 V
@@ -92,14 +97,14 @@ Each command was ``signoff sim signoff/damsac.toml BENCH`` with the crossing's o
      - 45 deg or more
      - 52.9
      - 69.7
-   * - core (caparray)
-     - halving halving_error_pct (no mismatch)
-     - 
-     - -0.005
-     - -0.010
+   * - core (caparray) and refsw
+     - halving halving_error_pct at the rate-11 period of 0.59 us (no mismatch)
+     - within 0.025% (halving_rate11 at the corners)
+     - +0.031
+     - +0.006
 
 
-Every block works at both crossings, and no row or budget is missed there.
+Every block works at both crossings but one. The halving bench's fitted error at ff_1v62_70c is +0.031% at the rate-11 period, over the 0.025% that halving_rate11 holds at the five corners, where it reads -0.007 to +0.015%. At periods of 1.2 and 2.5 us it reads +0.028 and +0.022%, so the switches do settle and the error is not their resistance. Its cause is not found yet, and the item stands in signoff/pending, to be read with the switched bias that builds rate 11. The refsw, phasedrv and halving rows above were run again on the design with the rate-11 reference switches and the Y2 short (``signoff sim signoff/damsac.toml phasedrv_check --corner ff_1v98_70c --at vdd=1.62 --at dvdd=1.62``, ``signoff sim signoff/damsac.toml halving --corner ff_1v98_70c --at vdd=1.62`` and the same at ss_1v62_0c with 1.98 V). The comparator rows were run again with the latch's stack-node capacitors (Section 5). The preamplifier, CMFB and OTA rows describe blocks that the cure left as they were.
 
 3. Unbalanced OTA input pair
 ============================
@@ -143,30 +148,30 @@ The convert bench prints share_left_mv, the difference left between X1+ and X2+ 
      - pre_peak_v
    * - ff_1v62_70c
      - +0.75 V
-     - 0.00003
-     - 991, -0.5 LSB
+     - 0.00002
+     - 990, -1.5 LSB
      - -0.088
      - 1.624
    * - ff_1v62_70c
      - -0.70 V
      - 0.0005
-     - 63, -0.5 LSB
+     - 65, +1.5 LSB
      - +0.081
      - 1.624
    * - ss_1v98_0c
      - +0.75 V
-     - 0.0027
+     - 0.0026
      - 991, -0.5 LSB
      - -0.065
-     - 1.984
+     - 1.983
    * - ss_1v98_0c
      - -0.70 V
      - 0.0011
-     - 63, -0.5 LSB
+     - 64, +0.5 LSB
      - +0.056
-     - 1.984
+     - 1.983
 
-The share settles to a few microvolts at both crossings, as at the five corners of the CI run (7.6 uV at most).
+These conversions were run again on the design with the rate-11 reference switches and the Y2 short. The share settles to a few microvolts at both crossings. At ff_1v62_70c both ends of the range now come out one code nearer mid-scale than before the cure (991 and 63), within the 6 LSB of codes_corners, with the same transfer error. The converter's gain there is thus about 0.2% low, and its cause is read with the item of Section 2.
 
 5. Mismatch runs
 ================
@@ -221,7 +226,61 @@ Those readings were taken before two changes. First, the halving bench read X1 b
 
 The shield moved the model's halving error of every seed by +0.0472% with a spread of 0.0003%, so it removed the systematic part and left the random part as it was. A sigma of 0.019% is 0.8 LSB of DNL at the MSB at 12 bits. "Model SNDR yield" (``make yield``) gives the halving error at every corner over thirty samples.
 
-Twelve bits and the comparator's nodes. Thirty fixed seeds at the corner and input of the worst 12-bit code of the CI run, on the extracted core: ``signoff sim signoff/damsac.toml convert --corner ff_1v98_0c --samples 30 --at vin=0.75 --at gain=1 --at bits=12``. The codes were 3964 to 3971, errors of -3.5 to +3.5 LSB at 12 bits (sigma 1.97 LSB), inside the 12 LSB of codes12_corners and the 6 LSB of codes12_typ. The residue before the first decision, the integrator's offset after cancellation, had a sigma of 0.38 mV (1.0 LSB at 12 bits); the rest of the spread is the comparator's offset, which the model's mismatch runs put at a sigma of 0.6 mV at tt_1v80_27c. The comparator bench at thirty seeds, ``signoff sim signoff/damsac.toml comparator --corner C --samples 30``, gave the extremes of the preamplifier's and latch's nodes below (read from each sample's log; signoff counted 23 of the 30 runs at ff_1v98_0c as failed, because the bench's check of the bare latch at 1 mV finds no decision when the latch's own offset exceeds 1 mV, which the preamplifier's gain hides in the converter).
+On the design with the rate-11 reference switches the halving bench makes three shares in a row and fits the ratio and a fixed charge over them ("damsac design failures", entry 50). Thirty seeds at tt_1v80_27c (``signoff sim runs/mismatch.toml halving halving_loop --corner tt_1v80_27c --samples 30``, extracted core) give a fitted halving error of -0.013 to +0.026% (sigma 0.0088%), a closed-loop halving error of -0.027 to +0.012% (sigma 0.0089%) and a polarity gain of -0.022 to +0.066% (sigma 0.024%). The closed-loop bench reads x1p at 1.3013 to 1.3015 V and x1n at 0.49945 to 0.49947 V after the reference switch opens (entry 55).
+
+Step charge. The model's fitted step charges over thirty samples, before and after the cure of the polarity step charge, with ``signoff sim runs/yield.toml model --corner C --samples 30 --seed S`` (model, from block simulations of the extracted core). "Before" is the design without the rate-11 switches and the Y2 short, with the model bench's PhiS already made the controller's (entry 49), and "before, old bench" the same design with the 2 us PhiS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draw
+     - Design
+     - Subtracting step sigma (mV)
+     - Adding step sigma (mV)
+     - 10-bit SNDR (dB)
+     - 12-bit SNDR (dB)
+   * - ss_1v62_0c, seed 23
+     - before, old bench
+     - 0.137
+     - 0.053
+     - 56.11 to 58.25
+     - 56.86 to 60.57
+   * - ss_1v62_0c, seed 23
+     - before
+     - 0.055
+     - 0.053
+     - 57.40 (lowest)
+     - 58.94 (lowest)
+   * - ss_1v62_0c, seed 23
+     - after
+     - 0.052
+     - 0.029
+     - 57.55 to 58.37
+     - 59.37 to 60.66
+   * - tt_1v80_27c, seed 23
+     - before
+     - 0.070
+     - 0.067
+     - 56.96 (lowest)
+     - 58.14 (lowest)
+   * - tt_1v80_27c, seed 23
+     - after
+     - 0.064
+     - 0.036
+     - 57.45 to 58.11
+     - 59.23 to 60.15
+   * - every corner, seed 11 (``make yield``)
+     - after
+     - 0.057 to 0.079
+     - 0.042 to 0.063
+     - 56.80 to 58.38
+     - 58.40 to 60.63
+
+The wider spread at ss_1v62_0c that design review finding 33 reported was the old bench's. Over the seed-11 draw the difference between the polarities has a sigma of 0.081 to 0.119 mV, and the rows subtract_charge, add_charge and polarity_charge stay unmet ("Step charge", attempt 3).
+
+TWELVE_SEEDS_PARAGRAPH
+
+The comparator bench was run again over thirty seeds at every corner on the latch with its stack-node capacitors, with the whole comparator now judged after offset storage: ``signoff sim runs/comparator.toml comparator --corner C --samples 30 --seed 7`` (schematic; samples 70001 to 70030).
 
 .. list-table::
    :header-rows: 1
@@ -229,14 +288,41 @@ Twelve bits and the comparator's nodes. Thirty fixed seeds at the corner and inp
    * - Corner
      - Highest node above avdd (V)
      - Lowest node below avss (V)
-   * - ff_1v98_0c (worst corner of comparator_over)
-     - +0.076 to +0.081
-     - -0.099 to -0.158
-   * - ss_1v62_0c (worst corner of comparator_under)
-     - +0.059 to +0.070
-     - -0.127 to -0.190 (xlatch.net6 at the worst seed)
+     - Lowest stack node (V)
+     - Wrong decisions
+     - Residual offset (mV)
+   * - tt_1v80_27c
+     - +0.084
+     - -0.158 (net3)
+     - -0.072
+     - 0 to 2
+     - -0.94 to +1.44
+   * - ss_1v62_0c
+     - +0.069
+     - -0.106 (net2)
+     - -0.080
+     - 0 to 2
+     - -0.94 to +1.56
+   * - ss_1v62_70c
+     - +0.071
+     - -0.144 (net3)
+     - -0.064
+     - 0 to 2
+     - -0.94 to +1.44
+   * - ff_1v98_0c
+     - +0.094
+     - -0.162 (net3)
+     - -0.073
+     - 0 to 2
+     - -0.94 to +1.31
+   * - ff_1v98_70c
+     - +0.094
+     - -0.109 (net3)
+     - -0.102
+     - 0 to 2
+     - -0.81 to +1.31
 
-Every sample holds both rows' 0.2 V, but the lowest node at ss_1v62_0c comes within 10 mV of the limit at its worst seed. That node is the stack node of one NAND of the latch's output stage, kicked below avss as its upper device's gate falls; a capacitor on it, like those on comp and comp_b ("damsac design failures", entry 41), would widen the margin and is not drawn yet.
+Every node stays within 0.2 V of the rails at every seed, and the NAND stack nodes, which reached -0.190 V at ss_1v62_0c before their capacitors, stay above -0.102 V ("damsac design failures", entry 56). The residual offset is read by a six-step search after offset storage, in steps of 2 mV down to 0.0625 mV. Seeds 70007, 70028 and 70029 keep 1.19 to 1.56 mV and decide +1 mV wrong twice at every corner (entry 57). At ff_1v98_0c, where the rails are 1.98 V apart, the nodes that leave them put up to 2.14 V across the preamplifier pair's M2 and M5 (drain to well), 2.07 V across the strobe inverter's devices and 2.04 V across M18 at seed 70001. Both stay in signoff/pending.
 
 6. Other gains and resolutions
 ==============================

@@ -216,3 +216,73 @@ This case was found while the first circuit was built, and is kept with the find
      - high
      - The start-up figure is reported as 999 us unless the output common mode is within 20 mV of 0.9 V at the end of PhiS of the first two frames after reset, with the preset open, valid stays low in the first frame, and the first valid code is right.
      - Row startup (startup bench). The planted fault startup_no_bias (the core's nbias pin tied to avss in a copy) makes the startup bench report 999 us at tt_1v80_27c, with the common mode at 1.44 and 1.41 V and the first valid code 1023.
+
+6. Review of the twelve-bit mode
+================================
+
+The landing that built the 12-bit mode was read as a designer reads it, with the comparator's and switches' schematics, the controller, the model's yield and 12-bit linearity records and the sign-off logs at every corner. Findings 34 to 38 come from a later reading of the plan's Section 8. Each finding below gives its failing case, the fix now in the design, and the run or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The C2 reset switches were thought to leave mismatched channel charge on the Y2 plates that the polarity cross turns into a step charge with the step's sign, 0.13 to 0.19 mV in the worst samples at tt_1v80_27c. At 12 bits the ramp gave DNL up to +6.2 LSB and missing codes at 3 of 30 seeds, and at 10 bits 13 of 150 samples of the project's own draw fell below 57 dB.
+     - high
+     - The charge is an offset between the summing nodes that each share carries with the step's sign ("damsac design failures", entry 47). The refsw switches were sized for the rate-11 clock, the Y2 short opens on a late fall of Phi1 with the share after it, and the model bench holds PhiS as the controller does. The lowest 10-bit SNDR of the seed-11 draw rose from 56.13 to 56.80 dB, with 2 of 150 samples under 57 dB. The step-charge rows stay unmet, with three recorded attempts.
+     - Rows subtract_charge, add_charge and polarity_charge (model, five samples, every corner); ``make yield`` ("Model SNDR yield"); ``make linearity BITS=12`` ("Model linearity at 12 bits").
+   * - 29
+     - The short of y2p to y2n lost up to 2.3 dB at the slow corners, and the cause was not known.
+     - high
+     - The reading at ss_1v62_0c found the gaps sound (19.9 ns from the resets to the short, 6.6 ns from the short to the share, y2p - y2n at -0.05 mV) and the sample's loss in a summing-node offset of +0.56 mV of a new mismatch draw (entry 47). The short now opens on its own late Phi1 output, and the share's last delay stage waits for it.
+     - Rows reset_short_gap and short_share_gap (phasedrv_check, every corner, 3 to 30 ns); the planted fault reset_short_gap.
+   * - 30
+     - The 12-bit SNDR row cannot be met at ff_1v98_70c with 1 pF units, where kT/C, decision noise and quantization leave 59.2 to 59.45 dB.
+     - medium
+     - The row is kept and printed unmet. After the step-charge cure its lowest figure over the samples of sndr_model is 58.87 dB against 56.91 dB.
+     - Row sndr12_model with four out_of_reach records (doc/attempts/).
+   * - 31
+     - The latch's NAND stack node reached -0.190 V over thirty seeds at ss_1v62_0c, and the comparator was judged under mismatch by no row.
+     - medium
+     - 2.8 fF of MIM on each NAND stack node ("damsac design failures", entry 56). Over thirty seeds at every corner (runs/comparator.toml, seed 7) the stack nodes stay above -0.102 V and every node of the comparator within 0.162 V of the rails. The comparator bench now judges the whole comparator after offset storage with an offset search. It resolves +-1 mV at 27 of 30 seeds, and three seeds keep 1.19 to 1.56 mV of the preamplifier's offset and decide wrong (entry 57), which stays in signoff/pending. The bare latch decides 1 mV right at every corner in 17.7 to 21.2 ns (latch_check).
+     - Rows comparator_over, comparator_under and comparator_decisions over five samples at every corner; runs/comparator.toml at thirty seeds; latch_check at nominal.
+   * - 32
+     - make corners had not been run on the 12-bit design.
+     - low
+     - CORNERS_FIX
+     - "damsac runs outside CI", Section 7.
+   * - 33
+     - Another draw of thirty samples at ss_1v62_0c put one sample at 55.44 dB at 10 bits, and the subtracting step's charge spread twice as wide there as at tt_1v80_27c.
+     - high
+     - The model bench ended PhiS after 2 us, with the OTA's common mode still settling, most of all at ss_1v62_0c, while the controller holds it for 7.5 us ("damsac design failures", entry 49). On the circuit before the cure, the controller's PhiS alone took the subtracting step's sigma over a seed-23 draw of thirty at ss_1v62_0c from 0.137 to 0.055 mV (0.070 mV at tt_1v80_27c) and the draw's lowest 10-bit SNDR from 56.11 to 57.40 dB. With the cure the same draw gives 57.55 to 58.37 dB at 10 bits and 59.37 to 60.66 dB at 12 bits, and the seed-11 draw 57.75 dB at its lowest, the best of the five corners.
+     - ``make yield`` and a second draw at ss_1v62_0c (``signoff sim runs/yield.toml model --corner ss_1v62_0c --samples 30 --seed 23``), in "Model SNDR yield".
+   * - 34
+     - At the rate-11 clock the minimum refsw switches would leave 0.58% of C2's last voltage after its reset at ss_1v62_0c.
+     - high
+     - The C2 resets and the reference switch are twice the minimum, and every refsw path settles within a tenth of the 268 ns phase at ss_1v62_0c. The halving bench's fitted error at a 0.59 us period is -0.007 to +0.015% at the five corners (entries 50 and 51).
+     - Row halving_rate11 (halving bench, three shares in a row, every corner, within 0.025%); row halving_error without mismatch.
+   * - 35
+     - A single gap figure at every corner cannot be met by delay stages, which spread 2.7 times over the corners.
+     - high
+     - Every non-overlap gap of the phase driver and the two gaps of the short are held within 3 to 30 ns at every corner; the shortest is 4.39 ns at ff_1v98_0c and the longest 28.03 ns at ss_1v62_70c. The cure is judged by the step-charge rows, not by a longer gap.
+     - Rows phase_gap_min, phase_gap_max, reset_short_gap and short_share_gap (phasedrv_check, every corner).
+   * - 36
+     - A step-charge budget of 0.05 mV a polarity allows 0.10 mV between the polarities, which the 12-bit DNL follows at 20 to 25 LSB per mV.
+     - high
+     - The difference between the polarities has its own row at 0.02 mV.
+     - Row polarity_charge; ``make linearity BITS=12``.
+   * - 37
+     - The controller cannot see the clock, so a rate change in the wrong order runs a frame at 1.7 MHz on the x0.4 bias with valid high, and gain[2:0] is not registered.
+     - medium
+     - Not built yet: it belongs to the switched bias, which is the next step, and stands in signoff/pending under switched-bias.
+     - Not built yet.
+   * - 38
+     - The switched-bias rows would add about 90 to 100 CPU-minutes to CI.
+     - medium
+     - Not built yet: it belongs to the switched bias, and stands in signoff/pending under switched-bias.
+     - Not built yet.

@@ -200,9 +200,9 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - The bench's ideal codes used 10-bit code centres, which are exact 12-bit code edges. An unplanned-reset slot and an empty pin-event slot both held the half index -1 of the cycle before cycle 0. Every check of a wrong frame sequence printed a line.
      - 12-bit code centres for every frame, resets and pin events only at half indices of 0 or more, and only the first 1,000 FAIL lines are printed while every failure is still counted.
    * - 47
-     - Over thirty mismatch samples at tt_1v80_27c the model's fitted step charge differed between the two polarities by 0.15 mV rms, and set to its mean it would have lifted the worst 10-bit SNDR from 56.6 to 57.6 dB. Frames of forced polarities on transistors showed every step of samples 110011 and 110028 short by a constant 0.13 to 0.19 mV, in both polarities and at every step size, a charge rather than a gain or a fit artefact.
-     - The C2 reset switches leave mismatched channel charge on the two sides' plates as Phi1 opens, mostly on the bottom plates Y2, and the polarity cross dumps that difference into the summing node with the sign of the step. The share switch gives the rest. A residual offset between the summing nodes was ruled out (15 uV, and it would not follow the step's sign).
-     - Open. A transmission gate that shorted y2p to y2n, closed with p1 and opened one delay stage after it (a new phase driver output), cut the charge to 0.02 to 0.09 mV in those two samples and lifted the worst 10-bit SNDR of thirty samples at tt_1v80_27c from 56.63 to 57.20 dB, and at ff_1v98_70c from 56.13 to 56.98 dB. At ss_1v62_0c and ss_1v62_70c, though, two samples fell, one to 54.65 dB with a halving error of -0.16% and a step misfit of 26 uV, so the short was taken out again. The model without mismatch was unchanged at every corner. The cause of the loss at the slow corners was not found.
+     - Over thirty mismatch samples at tt_1v80_27c the model's fitted step charge differed between the two polarities by 0.15 mV rms, and set to its mean it would have lifted the worst 10-bit SNDR from 56.6 to 57.6 dB. Frames of forced polarities on transistors showed every step of samples 110011 and 110028 short by a constant 0.13 to 0.19 mV, in both polarities and at every step size. A short of y2p to y2n, closed with p1 and opened one delay stage after it, helped at tt_1v80_27c and the fast corners, but at ss_1v62_0c and ss_1v62_70c two samples fell, one to 54.65 dB, and the subtracting step's charge spread twice as wide at ss_1v62_0c as at tt_1v80_27c (design review finding 33).
+     - Each share meets the differential o between the summing nodes: C2's bottom plate lies on sump or on sumn by the step's sign, so each share leaves about o/2 of error with that sign. Read on sample 4 with its mismatch in transistor decks of one conversion, X1 carried +0.03 and +0.06 mV after subtracting shares and -0.08 mV after an adding one. o is left by the mismatched channel charge of the unity-gain switches as PhiS ends (with them ideal, the sample's polarity difference fell from 0.202 to 0.119 mV at tt_1v80_27c) and of the refsw switches (all ideal, 0.132 mV), and, at the slow corners most, by the model bench's short PhiS, which ended with the OTA's common mode still settling (entry 49). The first reading, which ruled out an offset between the summing nodes because it would not follow the step's sign, was wrong, since the cross decides which node C2 meets. The short was not lost to its gap: in the sample that fell to 54.65 dB the short opened 19.9 ns after the resets and the share closed 6.6 ns after it, with y2p - y2n at -0.05 mV, and the sample carried +0.56 mV between the summing nodes. Each sample's mismatch is drawn device by device, so the short's two new devices gave every sample a new draw, and the sample that fell was not the part that had passed before.
+     - The refsw switches are sized for the rate-11 clock (entries 51 and 52), the short closes with p1 and opens on a late fall of Phi1 (p1l), the share closes one delay stage after the short opens at every corner (phasedrv_check: 4.94 to 13.89 ns from the resets to the short, 5.69 to 15.92 ns from the short to the share), and the model bench holds PhiS for the controller's three cycles. Over thirty samples of the seed-11 draw at every corner (``make yield``) the polarity difference has a sigma of 0.081 mV at ss_1v62_0c and 0.102 mV at tt_1v80_27c, the lowest 10-bit SNDR rose from 56.13 to 56.80 dB, 2 of 150 samples stay under 57 dB against 13, and ss_1v62_0c is the best corner (57.75 dB). The rest of the charge is the switches' mismatch at the summing nodes, and the rows subtract_charge, add_charge and polarity_charge stay unmet with three recorded attempts ("Step charge", attempts 1 to 3).
    * - 48
      - The first CI run with the 12-bit rows took 35.3 minutes on 8 cores, over the 30 minutes that CI is given: 22.6 minutes for the rows and 10.5 for the planted faults.
      - The 25 conversions of codes12_corners and the 12-bit transistor conversions of model12_agreement added about 40 minutes of CPU time, and each startup fault reruns its five corners one after another, about 2 minutes each.
@@ -210,7 +210,7 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
    * - 49
      - With the reference switches resized, the fitted step charges of one sample moved by up to 0.17 mV with the time at which the model bench ended PhiS, and the OTA's output common mode was still moving at that time (-77 mV, then -46 mV from vcm).
      - benches/model_frontend.sp held PhiS for 2 us with a 0.5 us preset, while the controller holds it for three cycles (7.5 us) with a 1.25 us preset. The unity-gain switches opened on an OTA whose common mode had not settled, and the Coff current through the se switches and the common-mode-to-differential conversion of the loop left up to 0.17 mV between the summing nodes, which each share turns into a step charge (entry 47).
-     - The bench takes the controller's PhiS: 7.5 us, the preset for 1.25 us and unity gain from 1.25 us. Over the 25 samples of sndr_model with the new switches, the largest difference between the polarities' step charges fell from 0.348 to 0.212 mV and the lowest 10-bit SNDR rose from 56.94 to 57.10 dB.
+     - The bench takes the controller's PhiS: 7.5 us, the preset for 1.25 us and unity gain from 1.25 us. Over the 25 samples of sndr_model with the new switches, the largest difference between the polarities' step charges fell from 0.348 to 0.212 mV and the lowest 10-bit SNDR rose from 56.94 to 57.10 dB. On the circuit before the cure, the longer PhiS alone took the sigma of the subtracting step's charge over thirty samples of a seed-23 draw at ss_1v62_0c from 0.137 to 0.055 mV, close to the 0.070 mV of the same draw at tt_1v80_27c, and that draw's lowest 10-bit SNDR from 56.11 to 57.40 dB. The wider spread at the slow corner (design review finding 33) was the bench's, since the controller never ends PhiS that early.
    * - 50
      - At the rate-11 period of 0.59 us, the halving bench's three shares in a row read up to +0.028% at ss_1v62_0c on the last share and less on the first, with every switch already wide enough to settle.
      - Each share carries a fixed charge from its switches, and as X1 halves from share to share, that charge grows as a fraction of the voltage. A ratio taken share by share mixes the two.
@@ -227,3 +227,19 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - The first planted fault for the new Phi2 release, which took the delay gate's enable from p1b in place of p1lb, was not caught: the gap from the short's opening to the share's closing fell only from 9.22 to 8.84 ns at tt_1v80_27c.
      - Phi2's rise is set mostly by its own two delay stages, which at tt_1v80_27c end after p1lb rises, so an enable taken from the earlier p1b moved the share's closing by only 0.4 ns and left the gap far inside the row.
      - The fault in tests/faults/reset_short_gap.patch takes the short's gate from the controller's c_p1 instead of the delayed p1_late, a slip that leaves the short closing and opening with the resets. The reset_short_gap row reads 0 ns at tt_1v80_27c and ff_1v98_0c on it, and the fault's run fails that row.
+   * - 54
+     - After the step-charge cure, the 12-bit ramp at thirty seeds (``make linearity BITS=12``) had missing codes at 17 of 30 seeds (54 codes) against 3 seeds (12 codes) before, while its largest DNL fell from +6.20 to +3.81 LSB and its lowest SNDR rose from 58.17 to 59.05 dB.
+     - Before the cure the difference between the polarities' step charges was positive at most seeds, and a positive difference widens the codes at the major transitions. Centred near zero, with a sigma of about 0.1 mV, it now narrows them at about half the seeds: every seed whose subtracting step carries 0.02 mV or more less than the adding step has missing codes (9 of 9), 6 of the 11 seeds within 0.02 mV of zero have some, and 2 of the 10 above it.
+     - Open. The 12-bit aim of no missing code needs the difference held well inside the 0.02 mV of polarity_charge at every seed, which the present reference path does not reach ("Step charge", attempt 3). It stays in signoff/pending with its best figures.
+   * - 55
+     - With the reference switch twice the minimum, the 12-bit conversions at tt_1v80_27c moved by up to 2 codes at the ends of the range (258 in place of 256 at -0.7 V), and at ff_1v98_70c the 10-bit codes at +0.75 and -0.7 V came out one code nearer mid-scale, all within the rows' limits.
+     - The reference switch leaves its channel charge on X1 as it opens, and the wider switch leaves more. At 1.3 V (x1p) the gate's pMOS holds most of the channel and at 0.5 V (x1n) its nMOS, so the two plates get charge of opposite sign and the reference widens: over thirty seeds at tt_1v80_27c the closed-loop halving bench reads x1p at 1.3014 V and x1n at 0.49946 V after the switch opens. The halving bench reads X1 after the switch opens at 0.80193 V at tt_1v80_27c and 0.80250 V at ff_1v98_70c, against 0.80098 and 0.80127 V with the minimum switch: 0.12 to 0.15% more reference, and a converter gain lower by as much.
+     - Kept for now. It is a gain error common to every step, 0.15% of full scale against the 1.5% of gain8_error, and the switch must be this wide to charge C1 within a tenth of Phi1 at the rate-11 clock and to load X1 as the X2 reset loads X2 (entry 51). The conversion rows hold it at every corner, but at 12 bits and +0.75 V the code at tt_1v80_27c is now 3.5 LSB low against the 6 LSB of codes12_typ. Half-size dummy switches on X1, with matching ones on X2, would cancel most of the charge and were not tried.
+   * - 56
+     - Over thirty mismatch seeds at ss_1v62_0c the latch's NAND stack node net6 reached -0.190 V, 10 mV inside comparator_under.
+     - net6 floats when M19 turns off while M18 is already off, and M19's channel charge lands on the node's 1.8 fF (read by injecting a known charge into the node alone).
+     - 2.8 fF of MIM at the kit's minimum width (capm.1, 1 um) on each stack node, C12 and C13. Over thirty seeds at every corner (runs/comparator.toml, seed 7) the stack nodes stay above -0.102 V, and at ss_1v62_0c, seed 70001, net6 goes to -0.060 V against -0.130 V without the capacitor. The kit's Magic generator draws MIM no narrower than 2 um, so these two, like C2 and C3 of the latch, are to be drawn by hand.
+   * - 57
+     - After offset storage the whole comparator decides +1 mV wrong at 3 of 30 seeds (70007, 70028 and 70029) at every corner, with a residual offset of 1.19 to 1.56 mV against the 1 mV that it must resolve.
+     - The preamplifier's output is already of the wrong sign at +1 mV at those seeds (-5 to -31 mV). Worked out from its own outputs at tt_1v80_27c, the preamplifier's offset left after storage is 1.08 to 1.13 mV at those seeds, and the latch adds about 0.1 mV referred to the input.
+     - Open. The cure lies in the preamplifier's offset storage, which was not changed. It stays in signoff/pending, with comparator_decisions and comparator_offset judged over five samples at every corner.

@@ -53,8 +53,13 @@ def sim(bench, corner, out, samples=0, at=None):
     done = subprocess.run(command, capture_output=True, text=True)
     lines = [parsed for line in done.stdout.splitlines()
              if (parsed := convert.parse_line(line, bench)) is not None]
-    if done.returncode != 0 or not lines:
-        raise convert.ConvertError(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
+    # A row of the configuration missed in this run (codes_typ judging a
+    # 12-bit error, say) is not a failed run: the table judges its own limits.
+    output = done.stdout + done.stderr
+    rows_missed = any(line.startswith("row ") and ", missed " in line for line in done.stdout.splitlines())
+    ran = done.returncode == 0 or (rows_missed and "SIGNOFF ERROR" not in output)
+    if not ran or not lines:
+        raise convert.ConvertError(f"{' '.join(command)} failed:\n{output}")
     if samples:
         lines = list(sample_figures(out, bench).items())
     return lines

@@ -29,10 +29,14 @@ N -1100 -890 -1100 -830 {}
 N -1100 -770 -1100 0 {}
 N -1100 -860 -40 -860 {}
 C {devices/lab_wire.sym} -700 -860 0 0 {name=l3 sig_type=std_logic lab=strobe_b}
-T {long nMOS slows the
+T {wide pMOS raises
+strobe_b in 0.15 ns,
+so the resets close
+as the strobe falls.
+Long nMOS slows the
 falling edge, so the
 drain resets inject
-less charge} -1260 -680 0 0 0.2 0.2 {layer=13}
+less charge} -1260 -720 0 0 0.2 0.2 {layer=13}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -800 0 0 {name=C1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -900 -830 0 1 {name=l90 sig_type=std_logic lab=strobe_b}
 C {devices/lab_pin.sym} -900 -770 0 1 {name=l91 sig_type=std_logic lab=avss}
@@ -145,7 +149,9 @@ N 820 -460 1400 -460 {}
 C {devices/lab_pin.sym} 820 -460 0 0 {name=l33 sig_type=std_logic lab=lvdd}
 T {one inverter on each
 latch node, equal load
-in every state} 560 -150 0 0 0.2 0.2 {layer=13}
+in every state. pMOS
+twice the nMOS puts the
+threshold at mid-rail} 560 -150 0 0 0.2 0.2 {layer=13}
 
 T {Output SR latch} 1080 -1100 0 0 0.3 0.3 {layer=8}
 N 900 -770 1060 -770 {}
@@ -171,7 +177,11 @@ N 1220 -700 1220 -670 {}
 N 1220 -700 1400 -700 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -670 0 0 {name=C12 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -640 0 1 {name=l100 sig_type=std_logic lab=avss}
-T {NOTE_C12} 1300 -610 0 0 0.2 0.2 {layer=13}
+T {smallest MIM (capm.1), 2.8 fF.
+M19's channel charge took the
+bare 1.8 fF stack node 0.19 V
+below avss at ss. Now at most
+0.10 V at any corner} 1300 -625 0 0 0.2 0.2 {layer=13}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -640 0 0 {name=M19 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -640 0 1 {name=l39 sig_type=std_logic lab=avss}
 N 1220 -610 1220 -540 {}
@@ -200,7 +210,7 @@ N 1220 -200 1220 -170 {}
 N 1220 -200 1400 -200 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -170 0 0 {name=C13 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -140 0 1 {name=l101 sig_type=std_logic lab=avss}
-T {NOTE_C13} 1300 -105 0 0 0.2 0.2 {layer=13}
+T {as C12, for M23} 1300 -105 0 0 0.2 0.2 {layer=13}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -140 0 0 {name=M23 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -140 0 1 {name=l45 sig_type=std_logic lab=avss}
 N 1220 -110 1220 0 {}
@@ -221,7 +231,10 @@ T {cross-coupled NANDs hold comp
 while the strobe is low. The
 feedback gate sits next to the
 output, which keeps the stack
-node within the rails} 1440 -980 0 0 0.2 0.2 {layer=13}
+node within the rails. 0.84 um
+throughout, so two series nMOS
+match one pMOS as in the
+inverters} 1440 -980 0 0 0.2 0.2 {layer=13}
 
 T {Supply filter} -1260 90 0 0 0.3 0.3 {layer=8}
 C {devices/iopin.sym} -1300 140 0 1 {name=p5 lab=avdd}

@@ -65,11 +65,11 @@ The figures below come from `signoff run` on signoff/damsac.toml and signoff/cor
 | flow_setup_slow, flow_hold_slow | slack ≥ 0 ns | setup 747.28 ns, hold 0.475 ns | ss_100C_1v60 Liberty, 5% derate | routed layout, extracted | CI run |
 | flow_setup_fast, flow_hold_fast | slack ≥ 0 ns | setup 749.08 ns, hold 0.181 ns | ff_n40C_1v95 Liberty, 5% derate | routed layout, extracted | CI run |
 
-Outside CI, from the model with block simulations of the extracted core: thirty mismatch seeds at tt_1v80_27c (`make linearity`, doc/linearity.rst) give INL -0.89 to +0.96 LSB, DNL -0.34 to +1.24 LSB, no missing codes and 56.97 dB at the worst seed at 10 bits; at 12 bits (`make linearity BITS=12`, doc/linearity12.rst) INL -6.23 to +4.66 LSB, DNL -0.98 to +6.20 LSB, missing codes at 3 of 30 seeds and 58.17 to 60.11 dB. The 12-bit DNL follows the difference between the step charges of the two polarities, read from each seed's fitted parameters: the seeds whose subtracting step carries 0.12 to 0.31 mV more than the adding one have the widest codes (+3.0 to +6.2 LSB), and the three seeds with missing codes are those whose adding step carries the more ("damsac design failures", entry 47). The random part of the halving error over those thirty seeds has a sigma of 0.018 %.
+Outside CI, from the model with block simulations of the extracted core: thirty mismatch seeds at tt_1v80_27c (`make linearity`, doc/linearity.rst) give INL -0.89 to +0.96 LSB, DNL -0.34 to +1.24 LSB, no missing codes and 56.97 dB at the worst seed at 10 bits; at 12 bits (`make linearity BITS=12`, doc/linearity12.rst, on the design with the step-charge cure) INL -6.46 to +6.67 LSB, DNL -1.00 to +3.81 LSB, missing codes at 17 of 30 seeds and 59.05 to 60.25 dB, against INL -6.23 to +4.66 LSB, DNL up to +6.20 LSB, missing codes at 3 of 30 seeds and 58.17 to 60.11 dB before the cure. The 12-bit DNL follows the difference between the step charges of the two polarities, read from each seed's fitted parameters: a subtracting step that carries more than the adding one widens the codes at the major transitions, one that carries less narrows them, and every seed whose difference is below -0.02 mV has missing codes. Before the cure the difference was positive at most seeds, so the codes were wide; centred near zero, with a sigma of about 0.1 mV, it now leaves missing codes at more seeds, and the 12-bit aim of no missing code stays open in signoff/pending ("damsac design failures", entries 47 and 54). The random part of the halving error over the thirty seeds of the 12-bit run has a sigma of 0.016 %.
 
 Mismatch at the worst corners, outside CI (doc/corners.rst, Section 5, extracted core): thirty seeds of the 12-bit conversion at ff_1v98_0c and +0.75 V give -3.5 to +3.5 LSB at 12 bits; thirty seeds of the comparator bench keep every node of the preamplifier and latch within +0.081 V above avdd (ff_1v98_0c) and -0.190 V below avss (ss_1v62_0c), the latter 10 mV inside the 0.2 V of comparator_under at its worst seed.
 
-SNDR yield, outside CI (`make yield`, runs/yield.toml, seed 11: thirty mismatch samples of the project's own draw at every corner, model; doc/yield.rst). Before the repairs of design review findings 19 to 22 and 26, a draw of thirty samples at ff_1v98_70c in the design review gave two samples below 56 dB (54.82 and 55.79 dB), and this draw gave 56.00 dB at its lowest there. With the design of this commit the 10-bit SNDR is 56.13 to 58.25 dB over the 150 samples, lowest at ff_1v98_70c: every sample reaches 56 dB, but 13 of 150 fall short of 57 dB, the 1 dB of margin that the design aims at, so that margin stays open in signoff/pending. The 12-bit SNDR of the same samples is 56.75 to 60.56 dB.
+SNDR yield, outside CI (`make yield`, runs/yield.toml, seed 11: thirty mismatch samples of the project's own draw at every corner, model; doc/yield.rst). Before the repairs of design review findings 19 to 22 and 26, a draw of thirty samples at ff_1v98_70c in the design review gave two samples below 56 dB (54.82 and 55.79 dB), and this draw gave 56.00 dB at its lowest there. With the design of this commit, which carries the step-charge cure, the 10-bit SNDR is 56.80 to 58.38 dB over the 150 samples, lowest at ff_1v98_70c, and the 12-bit SNDR 58.40 to 60.63 dB. Every sample reaches 56 dB, and 2 of 150 fall short of 57 dB, the 1 dB of margin that the design aims at (13 of 150 before the cure, lowest 56.13 dB), so that margin stays open in signoff/pending. A second draw of thirty (seed 23) at ss_1v62_0c, where another draw had put a sample at 55.44 dB, gives 57.55 to 58.37 dB at 10 bits and 59.37 to 60.66 dB at 12 bits, against 56.11 to 58.25 and 56.86 to 60.57 dB on the design before the cure; and at tt_1v80_27c 57.45 to 58.11 and 59.23 to 60.15 dB (`signoff sim runs/yield.toml model --corner C --samples 30 --seed 23`). Much of the loss at ss_1v62_0c was the model bench's own: it ended ΦS after 2 µs, with the OTA's common mode still settling, while the controller holds ΦS for 7.5 µs. With only the bench corrected, the design before the cure gives 57.40 dB at ss_1v62_0c and 56.96 dB at tt_1v80_27c at its lowest on the seed-23 draw ("damsac design failures", entry 49).
 
 Other figures of the same CI run: OTA open-loop gain 79.6 to 80.5 dB and GBW 2.43 MHz (ss_1v62_70c) to 4.66 MHz (ff_1v98_0c), core supply 9.45 to 10.02 µA (ota_loop bench, extracted core); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.876 V and 1.987 V (avdd 1.98 V at ff), and the reference share leaves at most 7.0 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 34.76 and 33.20 fF on sump and sumn, and 29.17 and 28.91 fF on outp and outn (tools/pexcaps.py on the CI run's extracted core, as `make pex` prints them). The model without mismatch, from the five nominal runs of halving_error: decision noise 235 to 290 µV rms (the highest at ff_1v98_70c), and a 12-bit SNDR of 59.42 to 60.36 dB; its error budget is in "damsac converter model", Section 3. The supply current over one conversion is in the datasheet (`make supply`, outside CI): its 50 ns peak is 1.11 times the mean at tt_1v80_27c and ff_1v98_70c.
 
@@ -110,11 +110,11 @@ The drawn core is 205 × 177 µm (core.area_um2 = 36,288 µm²), with the bias c
 | caparray | xschem/caparray.sch | C1±, C2±, Cint±, Coff± (1 pF each) and 16 dummies |
 | core | spice/core.spice, layout/core.tcl | ota, cmfb and caparray, drawn as one cell |
 | sampler | xschem/sampler.sch | 8 Cvar units a side in groups 1, 1, 2, 4, bottom-plate switches, gain decode, attach switches |
-| refsw | xschem/refsw.sch | switches of X1 and X2 and the Φ2 polarity cross |
+| refsw | xschem/refsw.sch | switches of X1 and X2, the Φ2 polarity cross and the Y2 short, sized for a 1.7 MHz clock |
 | intsw | xschem/intsw.sch | Cint reset, Coff and unity-gain switches, and the preset |
 | preamp | xschem/preamp.sch | two-stage comparator preamplifier with input offset storage, its middle nodes held from the moment az opens |
 | latch | xschem/latch.sch | StrongARM latch with a pMOS input pair and a NAND output latch, on its own supply node behind a kit resistor and 8 pF |
-| phasedrv | xschem/phasedrv.sch, delaystage.sch, phaseout.sch | non-overlap gaps, early bottom-plate phase, complements |
+| phasedrv | xschem/phasedrv.sch, delaystage.sch, delaygate.sch, phaseout.sch | non-overlap gaps, early bottom-plate phase, the late Φ1 fall of the Y2 short with Φ2 released after it, complements |
 | damsac_ctrl | rtl/damsac_ctrl.sv | phase sequence at both clock edges, bits registered at cycle 0, decisions, code and valid |
 | damsac | spice/damsac.spice | the whole IP with the pins above |
 
@@ -180,9 +180,10 @@ While designing, one bench at one corner runs with
 | cmfb_loop | benches/cmfb_loop.sp | common-mode loop gain at parameter vdiff (0 and 0.8 V), broken at vcmfb inside the core, so it keeps the ota, cmfb and caparray schematics | cmfb_pm |
 | preamp_loop | benches/preamp_loop.sp | preamplifier loop with az closed, and preamp_gain | preamp_pm |
 | startup | benches/startup.sp | from 0 V with uic and a 10 µs ramp: settle_us, the common mode at the end of ΦS in frames 1 and 2, valid, first_code | startup |
-| phasedrv_check | benches/phasedrv_check.sp | non-overlap gaps, edges, delays and idle current of the phase driver | none (make corners) |
-| comparator | benches/comparator.sp | preamplifier and latch driven by the phase driver as in a conversion: node_over_v and node_under_v (every internal node against the rails), pre_peak_v, pre_low_v, decision_ns, decision_errors | comparator_over, comparator_under (own) |
-| halving | benches/halving.sp | decay of C1 through one share, on the core | none (runs/mismatch.toml, outside CI) |
+| phasedrv_check | benches/phasedrv_check.sp | every non-overlap gap, the gaps from the C2 resets' opening to the Y2 short's and from the short's to the share's closing, edges, delays and idle current of the phase driver, with each output loaded as in the converter | phase_gap_min, phase_gap_max, reset_short_gap, short_share_gap |
+| comparator | benches/comparator.sp | preamplifier with offset storage and latch driven by the phase driver as in a conversion, decisions at ±0.4 V and ±1 mV, then a six-step search for the input at which comp turns: node_over_v and node_under_v (every internal node against the rails), stack_under_v, pre_peak_v, pre_low_v, decision_ns, decision_errors, residual_offset_mv | comparator_over, comparator_under, comparator_stack, comparator_decisions, comparator_offset (own, five samples) |
+| latch_check | benches/latch_check.sp | the bare latch at ±1 mV: latch_errors, latch_decision_ns | latch_errors, latch_decision (own) |
+| halving | benches/halving.sp | three shares of C1 with C2 in a row at parameter period, on the core; the ratio fitted over the three shares (halving_error_pct) and the fixed charge of each share (share_offset_mv) | halving_rate11 (at 0.59 µs); runs/mismatch.toml, outside CI |
 | halving_loop | benches/halving_loop.sp | decay of each polarity and the polarity gain, with the OTA closing the loop and the polarity cross in place | none (runs/mismatch.toml, outside CI) |
 | model | model/bench.py with benches/model_frontend.sp and benches/model_loops.sp | the model's parameters with halving_error_pct and decision_noise_uv, sndr_db and enob at 10 bits, sndr12_db and enob12 at 12 bits; at a vin also the transistor code at bits and code_delta_lsb | sndr_model, sndr_stretch, model_agreement, own halving_error, sndr12_model, model12_agreement |
 | ctrl | tools/ctrl_bench.py with tb/damsac_ctrl_tb.sv | failures of the self-checking Verilator testbench | ctrl_bench |
@@ -206,6 +207,7 @@ The planted faults are [[fault]] entries that signoff applies to a copy, each a 
 | ctrl_decision_bit | each decision stored one bit low | ctrl_bench |
 | ctrl_frame_12bit | the frame left at 16 cycles at 12 bits, so the twelfth decision, the code and valid never come | ctrl_bench |
 | model_c2_small | both C2 units drawn 0.72% small, which LVS passes | halving_error (the model's halving ratio) |
+| reset_short_gap | the Y2 short's gate taken from the controller's c_p1 instead of the delayed p1_late, so the short opens with the C2 resets | reset_short_gap (0 ns at tt_1v80_27c and ff_1v98_0c) |
 | layout_open_via | a via2 left out under the OTA's tail | LVS of the core (signoff/core.toml) |
 
 model_c2_small was aimed at sndr_model before the halving_error row existed. It now reruns the five nominal model runs of that row, not the twenty-five sampled runs of sndr_model, and its figure is the one that the slip moves first.
