@@ -278,7 +278,7 @@ Step charge. The model's fitted step charges over thirty samples, before and aft
 
 The wider spread at ss_1v62_0c that design review finding 33 reported was the old bench's. Over the seed-11 draw the difference between the polarities has a sigma of 0.081 to 0.119 mV, and the rows subtract_charge, add_charge and polarity_charge stay unmet ("Step charge", attempt 3).
 
-TWELVE_SEEDS_PARAGRAPH
+Twelve bits under mismatch. Thirty fixed seeds at the corner and input of the worst 12-bit code, on the extracted core: ``signoff sim signoff/damsac.toml convert --corner ff_1v98_0c --samples 30 --at vin=0.75 --at gain=1 --at bits=12``. On the design with the step-charge cure the codes were 3959 to 3966, errors of -8.5 to -1.5 LSB at 12 bits (sigma 1.62 LSB), inside the 12 LSB of codes12_corners. Before the cure they were 3964 to 3971 (-3.5 to +3.5 LSB, sigma 1.97 LSB). The shift of about 5 LSB is the gain that the wider reference switch takes away ("damsac design failures", entry 55). The residue before the first decision, the integrator's offset after cancellation, had a sigma of 0.42 mV (1.1 LSB at 12 bits); the rest of the spread is the comparator's offset.
 
 The comparator bench was run again over thirty seeds at every corner on the latch with its stack-node capacitors, with the whole comparator now judged after offset storage: ``signoff sim runs/comparator.toml comparator --corner C --samples 30 --seed 7`` (schematic; samples 70001 to 70030).
 
@@ -375,16 +375,20 @@ Eleven and twelve bits near a decision threshold. Two conversions at inputs chos
 7. make corners
 ===============
 
-The run below was made on the design before the repairs of design review findings 19 to 22 and 26 and before the 12-bit mode; ``make corners`` was not run again on the present design, whose conversions at every corner at 10 and 12 bits are those of the CI run's codes_corners and codes12_corners rows (README, Results). ``make corners`` (tools/corners.py) ran the five inputs of codes_corners at the five corners, the ten fixed-seed samples of offset_mismatch at tt_1v80_27c and the phase-driver check at the five corners, one ``signoff sim`` each, on the extracted core, and took 20 minutes on 8 cores (the mismatch job then ran on one core; it now starts first on several). Its table:
+``make corners`` (tools/corners.py) ran the five inputs of codes_corners at the five corners at 10 and at 12 bits, the ten fixed-seed samples of offset_mismatch at tt_1v80_27c and the phase-driver check at the five corners, one ``signoff sim`` each, on the extracted core. It was run on the design with the step-charge cure and the latch's stack-node capacitors (``python3 tools/corners.py --jobs 4``, alongside other runs, so its time is no measure). The earlier records of this section described the design before the repairs of design review findings 19 to 22 and 26 and are replaced. Its table:
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Result
-   * - codes_corners inputs, 25 conversions
-     - -0.90 to +0.10 LSB (worst ff_1v98_0c at +10 mV, code 517); limit 6 LSB
+   * - codes_corners inputs at 10 bits, 25 conversions
+     - -1.50 to +1.50 LSB (worst ff_1v98_70c, 65 at -0.7 V and 990 at +0.75 V); the slow corners and tt_1v80_27c give 64, 287, 518, 768 and 991, as before; limit 6 LSB
+   * - the same inputs at 12 bits, 25 conversions
+     - -5.50 to +4.50 LSB (worst ff_1v98_70c, 3962 at +0.75 V and 260 at -0.7 V); tt_1v80_27c gives 258, 1150, 2073, 3072 and 3964 (-3.50 LSB at +0.75 V); limit 12 LSB
    * - offset_mismatch, 10 samples at 0 V
-     - codes 510 to 512, -1.5 to +0.5 LSB, mean 0.00 LSB, sigma 0.67 LSB; limit 5 LSB
+     - codes 510 to 513, -1.5 to +1.5 LSB, mean -0.10 LSB, sigma 0.80 LSB; limit 5 LSB
    * - phase-driver gaps
-     - 7.48 to 16.15 ns at tt_1v80_27c, 11.98 to 25.86 ns at ss_1v62_0c, 13.24 to 28.42 ns at ss_1v62_70c, 4.39 to 9.72 ns at ff_1v98_0c, 5.63 to 12.13 ns at ff_1v98_70c; edges 1.02 ns at most; limits 3 to 30 ns and 2 ns
+     - 7.47 to 15.94 ns at tt_1v80_27c, 12.02 to 25.51 ns at ss_1v62_0c, 13.24 to 28.03 ns at ss_1v62_70c, 4.39 to 9.62 ns at ff_1v98_0c, 5.64 to 12.04 ns at ff_1v98_70c; edges 1.02 ns at most; limits 3 to 30 ns and 2 ns
+
+The 12-bit end codes lie 6 LSB apart from their ideal span at tt_1v80_27c and 10 LSB at ff_1v98_70c, where they lay about 1 LSB apart before, since the wider reference switch lowers the converter's gain, by about 0.13% at tt_1v80_27c and 0.24% at ff_1v98_70c ("damsac design failures", entry 55). Every figure is within its row.

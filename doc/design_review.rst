@@ -254,7 +254,7 @@ The landing that built the 12-bit mode was read as a designer reads it, with the
    * - 32
      - make corners had not been run on the 12-bit design.
      - low
-     - CORNERS_FIX
+     - make corners was run on the design with the step-charge cure, and doc/corners.rst names that run in place of the older records. The crossings of the blocks that changed (refsw, phasedrv, latch) were run again. The rate-11 halving error at the ff_1v62_70c crossing is +0.031%, over the 0.025% that halving_rate11 holds at the corners, and stands in signoff/pending.
      - "damsac runs outside CI", Section 7.
    * - 33
      - Another draw of thirty samples at ss_1v62_0c put one sample at 55.44 dB at 10 bits, and the subtracting step's charge spread twice as wide there as at tt_1v80_27c.

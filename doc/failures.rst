@@ -233,8 +233,8 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - Open. The 12-bit aim of no missing code needs the difference held well inside the 0.02 mV of polarity_charge at every seed, which the present reference path does not reach ("Step charge", attempt 3). It stays in signoff/pending with its best figures.
    * - 55
      - With the reference switch twice the minimum, the 12-bit conversions at tt_1v80_27c moved by up to 2 codes at the ends of the range (258 in place of 256 at -0.7 V), and at ff_1v98_70c the 10-bit codes at +0.75 and -0.7 V came out one code nearer mid-scale, all within the rows' limits.
-     - The reference switch leaves its channel charge on X1 as it opens, and the wider switch leaves more. At 1.3 V (x1p) the gate's pMOS holds most of the channel and at 0.5 V (x1n) its nMOS, so the two plates get charge of opposite sign and the reference widens: over thirty seeds at tt_1v80_27c the closed-loop halving bench reads x1p at 1.3014 V and x1n at 0.49946 V after the switch opens. The halving bench reads X1 after the switch opens at 0.80193 V at tt_1v80_27c and 0.80250 V at ff_1v98_70c, against 0.80098 and 0.80127 V with the minimum switch: 0.12 to 0.15% more reference, and a converter gain lower by as much.
-     - Kept for now. It is a gain error common to every step, 0.15% of full scale against the 1.5% of gain8_error, and the switch must be this wide to charge C1 within a tenth of Phi1 at the rate-11 clock and to load X1 as the X2 reset loads X2 (entry 51). The conversion rows hold it at every corner, but at 12 bits and +0.75 V the code at tt_1v80_27c is now 3.5 LSB low against the 6 LSB of codes12_typ. Half-size dummy switches on X1, with matching ones on X2, would cancel most of the charge and were not tried.
+     - The reference switch leaves its channel charge on X1 as it opens, and the wider switch leaves more. At 1.3 V (x1p) the gate's pMOS holds most of the channel and at 0.5 V (x1n) its nMOS, so the two plates get charge of opposite sign and the reference widens: over thirty seeds at tt_1v80_27c the closed-loop halving bench reads x1p at 1.3014 V and x1n at 0.49946 V after the switch opens. The halving bench reads X1 after the switch opens at 0.80193 V at tt_1v80_27c and 0.80250 V at ff_1v98_70c, against 0.80098 and 0.80127 V with the minimum switch: 0.12 to 0.15% more reference. The 12-bit end codes of the conversion rows put the converter's gain lower by about 0.13% at tt_1v80_27c and 0.24% at ff_1v98_70c, so the reference accounts for most of it at tt_1v80_27c and about two thirds at ff_1v98_70c, and the rest was not traced.
+     - Kept for now. It is a gain error common to every step, 0.24% of full scale at the most against the 1.5% of gain8_error, and the switch must be this wide to charge C1 within a tenth of Phi1 at the rate-11 clock and to load X1 as the X2 reset loads X2 (entry 51). The conversion rows hold it at every corner, but at 12 bits and +0.75 V the code is now 3.5 LSB low at tt_1v80_27c against the 6 LSB of codes12_typ and 5.5 LSB low at ff_1v98_70c against the 12 LSB of codes12_corners. Half-size dummy switches on X1, with matching ones on X2, would cancel most of the charge and were not tried.
    * - 56
      - Over thirty mismatch seeds at ss_1v62_0c the latch's NAND stack node net6 reached -0.190 V, 10 mV inside comparator_under.
      - net6 floats when M19 turns off while M18 is already off, and M19's channel charge lands on the node's 1.8 fF (read by injecting a known charge into the node alone).

@@ -74,37 +74,37 @@ Without mismatch, the five nominal model runs of the CI run (those of row halvin
      - Step misfit (uV rms)
      - Decision noise (uV rms)
    * - tt_1v80_27c
-     - 57.92
-     - 60.01
-     - -0.0047
-     - 0.33
+     - 57.85
+     - 59.95
+     - -0.0052
+     - 0.07
      - 258
    * - ss_1v62_0c
-     - 58.20
-     - 60.36
-     - -0.0072
-     - 0.11
+     - 57.99
+     - 60.28
+     - -0.0074
+     - 0.06
      - 235
    * - ss_1v62_70c
-     - 57.61
+     - 57.64
      - 59.55
-     - -0.0033
-     - 0.37
+     - -0.0038
+     - 0.11
      - 266
    * - ff_1v98_0c
-     - 57.93
-     - 60.24
-     - -0.0071
-     - 0.19
+     - 58.03
+     - 60.28
+     - -0.0069
+     - 0.13
      - 258
    * - ff_1v98_70c
-     - 57.46
-     - 59.42
-     - -0.0017
-     - 0.49
+     - 57.50
+     - 59.37
+     - -0.0023
+     - 0.38
      - 290
 
-With mismatch, the five samples of sndr_model at each corner give 56.25 to 58.14 dB at 10 bits in the CI run, the worst at ss_1v62_0c, sample 1, and 56.91 to 60.33 dB at 12 bits (row sndr12_model, 9 of 25 samples under its 59 dB). Thirty samples of the project's own draw at every corner (``make yield``, outside CI, "Model SNDR yield") give 56.13 to 58.25 dB at 10 bits and 56.75 to 60.56 dB at 12 bits. The thirty seeds of ``make linearity`` at tt_1v80_27c give 56.97 dB at the worst at 10 bits, and ``make linearity BITS=12`` 58.17 dB at 12 bits ("Model linearity at 10 bits" and "at 12 bits").
+With mismatch, the five samples of sndr_model at each corner give 57.10 to 58.15 dB at 10 bits in the CI run, the worst at ff_1v98_70c, sample 5, and 58.87 to 60.40 dB at 12 bits (row sndr12_model, 3 of 25 samples under its 59 dB). Thirty samples of the project's own draw at every corner (``make yield``, outside CI, "Model SNDR yield") give 56.80 to 58.38 dB at 10 bits and 58.40 to 60.63 dB at 12 bits. The thirty seeds of ``make linearity`` at tt_1v80_27c give 56.97 dB at the worst at 10 bits, a run made before the step-charge cure, and ``make linearity BITS=12`` 59.05 dB at 12 bits on the cure ("Model linearity at 10 bits" and "at 12 bits").
 
 Before the repairs of design review findings 20 and 26 the nominal runs read a halving error of -0.046 to -0.060% and a decision noise of 266 to 333 uV, and gave 57.00 to 57.83 dB at 10 bits. The halving error was a coupling in the array, cut by a shield ("damsac design failures", entry 42). The decision noise, the OTA's thermal noise at the integrator output as the preamplifier passes it at the strobe, was cut by 15 fF on each preamplifier output, which narrows the preamplifier's noise bandwidth at the strobe while its time constant stays within 100 ns.
 
@@ -126,47 +126,47 @@ Error budget. tools/noise_budget.py splits the error of each nominal run into qu
      - 452
      - 378
      - 253
-     - 88
-     - 641
-     - 57.92
+     - 0
+     - 646
+     - 57.85
    * - tt_1v80_27c
      - 12
      - 113
      - 448
      - 230
-     - 72
-     - 504
-     - 60.01
+     - 29
+     - 507
+     - 59.95
    * - ss_1v62_0c
      - 10
      - 452
      - 358
      - 236
-     - 90
-     - 620
-     - 58.20
+     - 29
+     - 636
+     - 57.99
    * - ss_1v62_0c
      - 12
      - 113
      - 425
      - 216
-     - 82
-     - 483
-     - 60.36
+     - 65
+     - 488
+     - 60.28
    * - ss_1v62_70c
      - 10
      - 452
      - 407
-     - 259
-     - 83
-     - 664
-     - 57.61
+     - 260
+     - 0
+     - 662
+     - 57.64
    * - ss_1v62_70c
      - 12
      - 113
      - 479
-     - 236
-     - 66
+     - 237
+     - 25
      - 531
      - 59.55
    * - ff_1v98_0c
@@ -174,40 +174,40 @@ Error budget. tools/noise_budget.py splits the error of each nominal run into qu
      - 452
      - 358
      - 253
-     - 85
-     - 640
-     - 57.93
+     - 22
+     - 633
+     - 58.03
    * - ff_1v98_0c
      - 12
      - 113
      - 425
      - 230
-     - 70
-     - 490
-     - 60.24
+     - 22
+     - 488
+     - 60.28
    * - ff_1v98_70c
      - 10
      - 452
      - 407
      - 284
-     - 76
-     - 675
-     - 57.46
+     - 54
+     - 673
+     - 57.50
    * - ff_1v98_70c
      - 12
      - 113
      - 479
      - 254
      - 62
-     - 539
-     - 59.42
+     - 542
+     - 59.37
 
-At 10 bits quantization is the largest term and kT/C the next. At 12 bits the kT/C noise of the 1 pF units (425 to 479 uV) is the largest term, and the decision noise the next (it adds 216 to 254 uV; its rms at the decision is 235 to 290 uV). The 12-bit SNDR that the noise allows was read from the model with each nominal run's capacitors, temperature and decision noise and no static error (the same tone and noise seed): 60.12 dB at tt_1v80_27c, 59.53 dB at ss_1v62_70c and 59.45 dB at ff_1v98_70c. A sample's static error (step charges and the random halving error, sigma 0.018%) takes it lower, which is why sndr12_model is recorded as out of reach (its three attempts are in doc/attempts/). With the decision noise set to 150 uV in the same runs, the 12-bit SNDR would rise by only 0.47 dB at tt_1v80_27c, 0.44 dB at ss_1v62_70c and 0.51 dB at ff_1v98_70c, since the kT/C noise remains; the 2.5 dB once estimated for that cut assumed a smaller kT/C term. More would need larger capacitor units.
+At 10 bits quantization is the largest term and kT/C the next. At 12 bits the kT/C noise of the 1 pF units (425 to 479 uV) is the largest term, and the decision noise the next (it adds 216 to 254 uV; its rms at the decision is 235 to 290 uV). The 12-bit SNDR that the noise allows was read from the model with each nominal run's capacitors, temperature and decision noise and no static error (the same tone and noise seed): 60.12 dB at tt_1v80_27c, 59.53 dB at ss_1v62_70c and 59.45 dB at ff_1v98_70c. A sample's static error (step charges and the random halving error, sigma 0.018%) takes it lower, which is why sndr12_model is recorded as out of reach (its four attempts are in doc/attempts/). With the decision noise set to 150 uV in the same runs, the 12-bit SNDR would rise by only 0.47 dB at tt_1v80_27c, 0.44 dB at ss_1v62_70c and 0.51 dB at ff_1v98_70c, since the kT/C noise remains; the 2.5 dB once estimated for that cut assumed a smaller kT/C term. More would need larger capacitor units.
 
 4. Agreement with the transistors
 ---------------------------------
 
-At each corner and each input of model_agreement the model bench also converts the input on transistors with the extracted core, as the convert bench does, and prints the model's noiseless code less the transistor code. In the CI run the model's code equals the transistor code at all 25 points (model_agreement allows 2 LSB). At 12 bits (model12_agreement, tt_1v80_27c) the codes are equal at four inputs and the model is one code high at -0.3508 V, against a limit of 4 LSB.
+At each corner and each input of model_agreement the model bench also converts the input on transistors with the extracted core, as the convert bench does, and prints the model's noiseless code less the transistor code. In the CI run the model's code equals the transistor code at 23 of the 25 points and is one code off at ff_1v98_0c, +0.75 V, and ff_1v98_70c, -0.3508 V (model_agreement allows 2 LSB). At 12 bits (model12_agreement, tt_1v80_27c) the codes are equal at 0.01 and 0.4008 V and one code apart at -0.7, -0.3508 and +0.75 V, against a limit of 4 LSB.
 
 5. Planted fault
 ----------------

@@ -67,7 +67,7 @@ The figures below come from `signoff run` on signoff/damsac.toml and signoff/cor
 
 Outside CI, from the model with block simulations of the extracted core: thirty mismatch seeds at tt_1v80_27c (`make linearity`, doc/linearity.rst) give INL -0.89 to +0.96 LSB, DNL -0.34 to +1.24 LSB, no missing codes and 56.97 dB at the worst seed at 10 bits; at 12 bits (`make linearity BITS=12`, doc/linearity12.rst, on the design with the step-charge cure) INL -6.46 to +6.67 LSB, DNL -1.00 to +3.81 LSB, missing codes at 17 of 30 seeds and 59.05 to 60.25 dB, against INL -6.23 to +4.66 LSB, DNL up to +6.20 LSB, missing codes at 3 of 30 seeds and 58.17 to 60.11 dB before the cure. The 12-bit DNL follows the difference between the step charges of the two polarities, read from each seed's fitted parameters: a subtracting step that carries more than the adding one widens the codes at the major transitions, one that carries less narrows them, and every seed whose difference is below -0.02 mV has missing codes. Before the cure the difference was positive at most seeds, so the codes were wide; centred near zero, with a sigma of about 0.1 mV, it now leaves missing codes at more seeds, and the 12-bit aim of no missing code stays open in signoff/pending ("damsac design failures", entries 47 and 54). The random part of the halving error over the thirty seeds of the 12-bit run has a sigma of 0.016 %.
 
-Mismatch at the worst corners, outside CI (doc/corners.rst, Section 5, extracted core): thirty seeds of the 12-bit conversion at ff_1v98_0c and +0.75 V give -3.5 to +3.5 LSB at 12 bits; thirty seeds of the comparator bench keep every node of the preamplifier and latch within +0.081 V above avdd (ff_1v98_0c) and -0.190 V below avss (ss_1v62_0c), the latter 10 mV inside the 0.2 V of comparator_under at its worst seed.
+Mismatch at the worst corners, outside CI (doc/corners.rst, Section 5): thirty seeds of the 12-bit conversion at ff_1v98_0c and +0.75 V give -8.5 to -1.5 LSB at 12 bits on the extracted core, against -3.5 to +3.5 LSB before the step-charge cure, since the wider reference switch lowers the converter's gain, by about 0.13 % at tt_1v80_27c and 0.24 % at ff_1v98_70c ("damsac design failures", entry 55). Thirty seeds of the comparator bench at every corner (runs/comparator.toml, schematic) keep every node of the preamplifier and latch within +0.094 V above avdd and -0.162 V below avss, and the latch's stack nodes above -0.102 V. After offset storage the whole comparator resolves ±1 mV at 27 of 30 seeds; three seeds keep 1.19 to 1.56 mV of the preamplifier's offset, which stands in signoff/pending.
 
 SNDR yield, outside CI (`make yield`, runs/yield.toml, seed 11: thirty mismatch samples of the project's own draw at every corner, model; doc/yield.rst). Before the repairs of design review findings 19 to 22 and 26, a draw of thirty samples at ff_1v98_70c in the design review gave two samples below 56 dB (54.82 and 55.79 dB), and this draw gave 56.00 dB at its lowest there. With the design of this commit, which carries the step-charge cure, the 10-bit SNDR is 56.80 to 58.38 dB over the 150 samples, lowest at ff_1v98_70c, and the 12-bit SNDR 58.40 to 60.63 dB. Every sample reaches 56 dB, and 2 of 150 fall short of 57 dB, the 1 dB of margin that the design aims at (13 of 150 before the cure, lowest 56.13 dB), so that margin stays open in signoff/pending. A second draw of thirty (seed 23) at ss_1v62_0c, where another draw had put a sample at 55.44 dB, gives 57.55 to 58.37 dB at 10 bits and 59.37 to 60.66 dB at 12 bits, against 56.11 to 58.25 and 56.86 to 60.57 dB on the design before the cure; and at tt_1v80_27c 57.45 to 58.11 and 59.23 to 60.15 dB (`signoff sim runs/yield.toml model --corner C --samples 30 --seed 23`). Much of the loss at ss_1v62_0c was the model bench's own: it ended ΦS after 2 µs, with the OTA's common mode still settling, while the controller holds ΦS for 7.5 µs. With only the bench corrected, the design before the cure gives 57.40 dB at ss_1v62_0c and 56.96 dB at tt_1v80_27c at its lowest on the seed-23 draw ("damsac design failures", entry 49).
 
@@ -77,7 +77,7 @@ The conversion rows judge the first frame after reset. The convert and gain8 ben
 
 CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 23.9 minutes on 8 cores: 17.2 minutes for the rows of signoff/damsac.toml, 6.0 minutes for its five planted faults, which signoff runs side by side, each fault's runs one after another, and under a minute for signoff/core.toml. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 34.9 to 68.4 s (median 47.1 s, 56 nominal runs, 10 and 12 bits) and 41.9 to 60.5 s for the 10 mismatch samples (median 49.3 s), gain8 78 to 98 s, startup 67 to 90 s. Two earlier CI runs of the same design and benches took 24.0 and 24.6 minutes with the same figures. The transient benches use the KLU solver, 1.6 times faster than ngspice's default with the same codes ("damsac design failures", entry 39). A first CI run of this design, with the 12-bit rows and the transient benches at reltol 1e-4 and a 10 ns step ceiling, took 35.3 minutes with the same verdicts; at reltol 3e-4 and a 25 ns ceiling every residue of the five 12-bit conversions at tt_1v80_27c moved by 1 µV or less (0.003 LSB at 12 bits) and the codes stayed the same, and the startup bench at reltol 1e-3 gave the same first code and common mode. The model's step fit keeps reltol 1e-4, since at 3e-4 its halving error moved by up to 0.0012 %.
 
-Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. Of the project's own rows, sndr12_model is missed and recorded as out of reach: at ff_1v98_70c the kT/C noise of the 1 pF units and the decision noise leave about 59.5 dB before any static error ("damsac converter model", Section 3) (doc/attempts/, three attempts). The list also holds the 1 dB margin of the 10-bit SNDR yield above, and the next work: the switched bias (rate[1:0]) and the drawing of the rest of the IP into one macro. The stretch rows are printed by every run and are not listed there.
+Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. Of the project's own rows, four are missed and recorded as out of reach, each with its attempts in doc/attempts/: sndr12_model, since at ff_1v98_70c the kT/C noise of the 1 pF units and the decision noise leave about 59.5 dB before any static error ("damsac converter model", Section 3; four attempts), and subtract_charge, add_charge and polarity_charge, since what remains of the step charge is the switches' mismatch at the summing nodes, which the present reference path carries into every share (three attempts). The list also holds figures that no CI row sees over its few samples or corners: the 1 dB margin of the 10-bit SNDR yield above, the 12-bit linearity aim, the comparator's offset after storage at 3 of 30 seeds, the voltage across comparator devices at ff_1v98_0c, and the rate-11 halving error at the ff_1v62_70c crossing. The next work is there too: the switched bias (rate[1:0]) and the drawing of the rest of the IP into one macro. The stretch rows are printed by every run and are not listed there.
 
 ## Layout
 
