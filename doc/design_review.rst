@@ -215,7 +215,7 @@ This case was found while the first circuit was built, and is kept with the find
      - The preset as first planned tied the OTA outputs to vcm through all of reset, so an OTA with no bias current read 0.9 V and met the start-up limit. If it falls to 0 V once the preset opens, no row sees it, since the start-up figure was already met and the other benches start from an operating point.
      - high
      - The start-up figure is reported as 999 us unless the output common mode is within 20 mV of 0.9 V at the end of PhiS of the first two frames after reset, with the preset open, valid stays low in the first frame, and the first valid code is right.
-     - Row startup (startup bench). The planted fault startup_no_bias (the core's nbias pin tied to avss in a copy) makes the startup bench report 999 us at tt_1v80_27c, with the common mode at 1.44 and 1.41 V and the first valid code 1023.
+     - Row startup (startup bench). The planted fault startup_no_bias (the core's nbias pin tied to avss in a copy) makes the startup bench report 999 us at tt_1v80_27c, with the common mode at 1.44 and 1.41 V and the first valid code 1023. The fault now reruns row startup_slow, the same figure at ss_1v62_0c, where it also reads 999 us.
 
 6. Review of the twelve-bit mode
 ================================

@@ -226,7 +226,7 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
    * - 53
      - The first planted fault for the new Phi2 release, which took the delay gate's enable from p1b in place of p1lb, was not caught: the gap from the short's opening to the share's closing fell only from 9.22 to 8.84 ns at tt_1v80_27c.
      - Phi2's rise is set mostly by its own two delay stages, which at tt_1v80_27c end after p1lb rises, so an enable taken from the earlier p1b moved the share's closing by only 0.4 ns and left the gap far inside the row.
-     - The fault in tests/faults/reset_short_gap.patch takes the short's gate from the controller's c_p1 instead of the delayed p1_late, a slip that leaves the short closing and opening with the resets. The reset_short_gap row reads 0 ns at tt_1v80_27c and ff_1v98_0c on it, and the fault's run fails that row.
+     - The fault in tests/faults/reset_short_gap.patch takes the short's gate from the controller's c_p1 instead of the delayed p1_late, a slip that leaves the short closing and opening with the resets. The reset_short_gap row reads 0 ns at every corner on it, and the fault's run fails that row.
    * - 54
      - After the step-charge cure, the 12-bit ramp at thirty seeds (``make linearity BITS=12``) had missing codes at 17 of 30 seeds (54 codes) against 3 seeds (12 codes) before, while its largest DNL fell from +6.20 to +3.81 LSB and its lowest SNDR rose from 58.17 to 59.05 dB.
      - Before the cure the difference between the polarities' step charges was positive at most seeds, and a positive difference widens the codes at the major transitions. Centred near zero, with a sigma of about 0.1 mV, it now narrows them at about half the seeds: every seed whose subtracting step carries 0.02 mV or more less than the adding step has missing codes (9 of 9), 6 of the 11 seeds within 0.02 mV of zero have some, and 2 of the 10 above it.
@@ -243,3 +243,7 @@ Each failure below was seen in a simulation of the schematic. The table gives wh
      - After offset storage the whole comparator decides +1 mV wrong at 3 of 30 seeds (70007, 70028 and 70029) at every corner, with a residual offset of 1.19 to 1.56 mV against the 1 mV that it must resolve.
      - The preamplifier's output is already of the wrong sign at +1 mV at those seeds (-5 to -31 mV). Worked out from its own outputs at tt_1v80_27c, the preamplifier's offset left after storage is 1.08 to 1.13 mV at those seeds, and the latch adds about 0.1 mV referred to the input.
      - Open. The cure lies in the preamplifier's offset storage, which was not changed. It stays in signoff/pending, with comparator_decisions and comparator_offset judged over five samples at every corner.
+   * - 58
+     - The first CI run of the step-charge cure stopped at make datasheet, which found no source for the latch_check bench, and took 29.8 minutes on 8 cores, at the edge of the 30 minutes that CI is given. The comparator rows over five samples had run at tt_1v80_27c alone.
+     - tools/datasheet.py had no entry for latch_check, nor for the halving and phasedrv_check benches that the new rows read. A sampled row without a corners list runs at the typical corner only. The planted start-up faults reran the startup row's five corners one after another, 7 to 8 minutes, the longest of the faults, and the model bench's longer PhiS (entry 49) made every model run longer.
+     - The three benches are in the datasheet's sources, the comparator rows name every corner, and a row startup_slow holds the startup figure at ss_1v62_0c alone, where both start-up faults fail (999 us), so each fault reruns one corner. At tt_1v80_27c the swapped bias lines still start up in 11.5 us, so that corner would not have caught startup_bias_swap.

@@ -212,7 +212,7 @@ At each corner and each input of model_agreement the model bench also converts t
 5. Planted fault
 ----------------
 
-tests/faults/model_c2_small.patch draws both C2 units 22.12 um square instead of 22.2 um, inside the 1% on capacitor area that LVS allows, and its [[fault]] entry reruns the row halving_error on the patched copy. In the CI run the model read a halving error of +0.343 to +0.350% at the five corners, against a limit of 0.025%, so the fault was caught. The first draft drew the units 22.0 um square, and LVS failed on their 1.8% smaller area. Before the halving_error row existed, the fault was aimed at sndr_model, and a patched copy at ff_1v98_70c gave 53.01 dB.
+tests/faults/model_c2_small.patch draws both C2 units 22.12 um square instead of 22.2 um, inside the 1% on capacitor area that LVS allows, and its [[fault]] entry reruns the row halving_error on the patched copy. In the CI run the model read a halving error of +0.343 to +0.349% at the five corners, against a limit of 0.025%, so the fault was caught. The first draft drew the units 22.0 um square, and LVS failed on their 1.8% smaller area. Before the halving_error row existed, the fault was aimed at sndr_model, and a patched copy at ff_1v98_70c gave 53.01 dB.
 
 6. How the step fit was found
 -----------------------------

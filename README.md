@@ -30,14 +30,14 @@ The OTA, its CMFB, the C1, C2, Cint and Coff capacitors and the bias cell are dr
 
 ## Results
 
-The figures below come from `signoff run` on signoff/damsac.toml and signoff/core.toml as `make test` runs them, on a clean clone with .ci/run ("CI run") of the commit before this one, which differs from it only in the CPU times of this README (a fresh clone of main beside shared/), unless a row names another run. The core (OTA, CMFB, capacitor array) and the bias cell are simulated from their extracted layout (capacitance only); every other block is simulated from its schematic with estimated wire loads. Limits are those of the specification; rows marked "own" are the project's. 10-bit figures are in 10-bit LSBs, 12-bit figures in 12-bit LSBs.
+The figures below come from `signoff run` on signoff/damsac.toml and signoff/core.toml as `make test` runs them, on a clean clone with .ci/run ("CI run") of the commit before this one, which differs from it only in documents (this README's results and CPU times, the datasheet that the run wrote, and notes in doc/ that quote the run) (a fresh clone of main beside shared/), unless a row names another run. The core (OTA, CMFB, capacitor array) and the bias cell are simulated from their extracted layout (capacitance only); every other block is simulated from its schematic with estimated wire loads. Limits are those of the specification; rows marked "own" are the project's. 10-bit figures are in 10-bit LSBs, 12-bit figures in 12-bit LSBs.
 
 | Row | Limit | Figure | Corner | From | Run |
 |---|---|---|---|---|---|
 | codes_typ | ±3 LSB, five inputs | -0.50 to +0.50 LSB (codes 64, 287, 518, 768, 991, each within half an LSB of the ideal transfer; -0.7 V lies on a code edge) | tt_1v80_27c | extracted core | CI run; also `make typ` |
-| codes_corners | ±6 LSB, five inputs | -0.50 to +0.50 LSB, the same codes at every corner | all five corners | extracted core | CI run |
-| offset_mismatch | ±5 LSB at 0 V | -0.5 to +0.5 LSB over 10 fixed-seed samples | tt_1v80_27c | extracted core | CI run |
-| gain8_error | ±1.5 % FS | -0.28 to -0.07 % FS (worst ss_1v62_0c and ss_1v62_70c) | all five corners | extracted core | CI run |
+| codes_corners | ±6 LSB, five inputs | -1.50 to +1.50 LSB (worst ff_1v98_0c and ff_1v98_70c: 990 at +0.75 V, 767 at +0.4008 V and, at ff_1v98_70c, 65 at -0.7 V; the other corners give the codes of codes_typ) | all five corners | extracted core | CI run |
+| offset_mismatch | ±5 LSB at 0 V | -1.5 to +1.5 LSB over 10 fixed-seed samples | tt_1v80_27c | extracted core | CI run |
+| gain8_error | ±1.5 % FS | -0.39 to -0.28 % FS (worst ss_1v62_70c) | all five corners | extracted core | CI run |
 | power_typ | ≤ 32 µW | 24.97 µW | tt_1v80_27c | extracted core | CI run |
 | power_stretch | ≤ 20 µW (stretch) | 24.97 µW, missed | tt_1v80_27c | extracted core | CI run |
 | ota_pm | ≥ 55° | 77.1° to 88.0° (worst ff_1v98_70c) with the switch and preamplifier cells around the core | all five corners | extracted core | CI run (damsac.toml) |
@@ -46,19 +46,28 @@ The figures below come from `signoff run` on signoff/damsac.toml and signoff/cor
 | cmfb_pm | ≥ 45° at vdiff 0 and 0.8 V | 82.4° to 88.0° (worst ff_1v98_70c, 0 V) | all five corners | schematic (the loop opens inside the core) | CI run |
 | preamp_pm | ≥ 45° | 92.5° to 104.5° | all five corners | schematic | CI run |
 | startup | ≤ 20 µs | 10.20 to 10.37 µs; first valid code 518 at +10 mV at every corner | all five corners | extracted core | CI run |
-| gain2_codes_typ, gain4_codes_typ, gain8_codes_typ (own) | ±3 LSB | -0.18, -0.02, -0.24 LSB | tt_1v80_27c | extracted core | CI run |
-| gain2_codes_slow, gain4_codes_slow, gain8_codes_slow (own) | ±6 LSB | -0.66, +0.10, -0.24 LSB | ss_1v62_70c | extracted core | CI run |
-| comparator_over (own) | ≤ 0.2 V above avdd | 0.060 to 0.077 V (worst ff_1v98_0c), every node of the preamplifier and latch | all five corners | schematic | CI run |
-| comparator_under (own) | ≥ -0.2 V below avss | -0.108 to -0.142 V (worst ss_1v62_0c) | all five corners | schematic | CI run |
-| halving_error (own) | ±0.025 % | -0.0017 to -0.0072 % (worst ss_1v62_0c) | all five corners, without mismatch | model, from block simulations of the extracted core | CI run |
-| codes12_typ (own) | ±6 LSB at 12 bits, five inputs | -0.55 to +0.55 LSB (codes 256, 1150, 2073, 3073, 3967, each the code nearest the ideal transfer) | tt_1v80_27c | extracted core | CI run; also `make typ` |
-| codes12_corners (own) | ±12 LSB at 12 bits, five inputs | -1.50 to +0.55 LSB (worst ff_1v98_0c and ff_1v98_70c, +0.75 V, one code low) | all five corners | extracted core | CI run |
+| startup_slow (own) | ≤ 20 µs | 10.37 µs, the startup figure at one corner, which the planted start-up faults rerun | ss_1v62_0c | extracted core | CI run |
+| gain2_codes_typ, gain4_codes_typ, gain8_codes_typ (own) | ±3 LSB | -0.18, -1.02, -1.24 LSB | tt_1v80_27c | extracted core | CI run |
+| gain2_codes_slow, gain4_codes_slow, gain8_codes_slow (own) | ±6 LSB | -0.66, -0.90, -1.24 LSB | ss_1v62_70c | extracted core | CI run |
+| comparator_over (own) | ≤ 0.2 V above avdd | 0.068 to 0.095 V (worst ff_1v98_0c, sample 3), every node of the preamplifier and latch | all five corners, 5 mismatch samples each | schematic | CI run |
+| comparator_under (own) | ≥ -0.2 V below avss | -0.079 to -0.143 V (worst tt_1v80_27c, sample 4) | all five corners, 5 mismatch samples each | schematic | CI run |
+| halving_error (own) | ±0.025 % | -0.0023 to -0.0074 % (worst ss_1v62_0c) | all five corners, without mismatch | model, from block simulations of the extracted core | CI run |
+| halving_rate11 (own) | ±0.025 % | -0.0073 to +0.0148 % (worst ss_1v62_70c), three shares in a row at a 0.59 µs period | all five corners | extracted core | CI run |
+| subtract_charge, add_charge (own) | ±0.05 mV | -0.056 to +0.165 mV (worst ff_1v98_0c, sample 4) and -0.046 to +0.150 mV (worst ff_1v98_70c, sample 5), missed at 12 and 5 of 25 samples. Out of reach with today's reference path, three attempts recorded (doc/attempts/) | all five corners, 5 mismatch samples each | model | CI run |
+| polarity_charge (own) | ±0.02 mV | -0.075 to +0.212 mV (worst ff_1v98_0c, sample 4), missed at 17 of 25 samples; -0.049 to +0.039 mV without mismatch. Out of reach, as above | all five corners, 5 mismatch samples each | model | CI run |
+| phase_gap_min, phase_gap_max (own) | ≥ 3 ns, ≤ 30 ns | 4.39 ns (ff_1v98_0c) to 28.03 ns (ss_1v62_70c), every non-overlap gap of the phase driver | all five corners | schematic | CI run |
+| reset_short_gap, short_share_gap (own) | 3 to 30 ns | 4.94 to 13.88 ns and 5.69 to 15.92 ns (worst ff_1v98_0c) | all five corners | schematic | CI run |
+| comparator_stack (own) | ≥ -0.15 V | -0.050 to -0.092 V (worst ff_1v98_70c, sample 2) | all five corners, 5 mismatch samples each | schematic | CI run |
+| comparator_decisions, comparator_offset (own) | 0 wrong at ±1 mV and ±0.4 V; ±3.9 mV | 0 wrong; -0.31 to +0.31 mV after offset storage. Over thirty seeds 3 of 30 decide wrong (signoff/pending) | all five corners, 5 mismatch samples each | schematic | CI run |
+| latch_errors, latch_decision (own) | 0 wrong at 1 mV; ≤ 100 ns | 0; 17.7 to 21.2 ns (slowest ss_1v62_0c) | all five corners | schematic | CI run |
+| codes12_typ (own) | ±6 LSB at 12 bits, five inputs | -3.50 to +2.50 LSB (codes 258, 1150, 2073, 3072, 3964; the wider reference switch lowers the gain, "damsac design failures", entry 55) | tt_1v80_27c | extracted core | CI run; also `make typ` |
+| codes12_corners (own) | ±12 LSB at 12 bits, five inputs | -5.50 to +4.50 LSB (worst ff_1v98_70c, 3962 at +0.75 V and 260 at -0.7 V) | all five corners | extracted core | CI run |
 | core DRC, LVS | 0 errors, match | 0 errors (KLayout deck and Magic's full rules), match for core and bias | | layout | CI run (core.toml) |
-| sndr_model | ≥ 56 dB | 56.25 to 58.14 dB (worst ss_1v62_0c, sample 1); 57.46 to 58.20 dB without mismatch (halving_error's runs, doc/model.rst) | all five corners, 5 mismatch samples each | model, from block simulations of the extracted core | CI run |
-| sndr_stretch | ≥ 59 dB (stretch) | 56.25 to 58.14 dB, missed | all five corners, 5 mismatch samples each | model | CI run |
-| sndr12_model (own) | ≥ 59 dB at 12 bits | 56.91 to 60.33 dB (worst ss_1v62_0c, sample 1), missed at 9 of 25 samples; 59.42 to 60.36 dB without mismatch. Out of reach with 1 pF units, three attempts recorded (doc/attempts/) | all five corners, the samples of sndr_model | model | CI run |
-| model_agreement | ±2 LSB, five inputs | 0 LSB: the model's code equals the transistor code at all 25 points | all five corners | model against the extracted core on transistors | CI run |
-| model12_agreement (own) | ±4 LSB at 12 bits, five inputs | 0 to +1 LSB (+1 at -0.3508 V) | tt_1v80_27c | model against the extracted core on transistors | CI run |
+| sndr_model | ≥ 56 dB | 57.10 to 58.15 dB (worst ff_1v98_70c, sample 5); 57.50 to 58.03 dB without mismatch (halving_error's runs, doc/model.rst) | all five corners, 5 mismatch samples each | model, from block simulations of the extracted core | CI run |
+| sndr_stretch | ≥ 59 dB (stretch) | 57.10 to 58.15 dB, missed | all five corners, 5 mismatch samples each | model | CI run |
+| sndr12_model (own) | ≥ 59 dB at 12 bits | 58.87 to 60.40 dB (worst ff_1v98_70c, sample 4), missed at 3 of 25 samples; 59.37 to 60.28 dB without mismatch. Out of reach with 1 pF units, four attempts recorded (doc/attempts/) | all five corners, 5 mismatch samples each | model | CI run |
+| model_agreement | ±2 LSB, five inputs | 0 to +1 LSB: the model's code equals the transistor code at 23 of 25 points (+1 at ff_1v98_0c, +0.75 V and ff_1v98_70c, -0.3508 V) | all five corners | model against the extracted core on transistors | CI run |
+| model12_agreement (own) | ±4 LSB at 12 bits, five inputs | 0 to +1 LSB (+1 at -0.7, -0.3508 and +0.75 V) | tt_1v80_27c | model against the extracted core on transistors | CI run |
 | ctrl_bench | 0 failures | 0 (8,447,774 checks, 15,191 conversions at 6 to 12 bits, 8 mid-frame resets, bits changed in every half cycle of a frame) | | RTL in Verilator | CI run |
 | ctrl_reset | 0 unknown outputs | 0 | | RTL in Icarus | CI run |
 | flow_violations | 0 | 0 (routing DRC, antenna, unrouted nets) | | routed layout | CI run |
@@ -71,11 +80,11 @@ Mismatch at the worst corners, outside CI (doc/corners.rst, Section 5): thirty s
 
 SNDR yield, outside CI (`make yield`, runs/yield.toml, seed 11: thirty mismatch samples of the project's own draw at every corner, model; doc/yield.rst). Before the repairs of design review findings 19 to 22 and 26, a draw of thirty samples at ff_1v98_70c in the design review gave two samples below 56 dB (54.82 and 55.79 dB), and this draw gave 56.00 dB at its lowest there. With the design of this commit, which carries the step-charge cure, the 10-bit SNDR is 56.80 to 58.38 dB over the 150 samples, lowest at ff_1v98_70c, and the 12-bit SNDR 58.40 to 60.63 dB. Every sample reaches 56 dB, and 2 of 150 fall short of 57 dB, the 1 dB of margin that the design aims at (13 of 150 before the cure, lowest 56.13 dB), so that margin stays open in signoff/pending. A second draw of thirty (seed 23) at ss_1v62_0c, where another draw had put a sample at 55.44 dB, gives 57.55 to 58.37 dB at 10 bits and 59.37 to 60.66 dB at 12 bits, against 56.11 to 58.25 and 56.86 to 60.57 dB on the design before the cure; and at tt_1v80_27c 57.45 to 58.11 and 59.23 to 60.15 dB (`signoff sim runs/yield.toml model --corner C --samples 30 --seed 23`). Much of the loss at ss_1v62_0c was the model bench's own: it ended ΦS after 2 µs, with the OTA's common mode still settling, while the controller holds ΦS for 7.5 µs. With only the bench corrected, the design before the cure gives 57.40 dB at ss_1v62_0c and 56.96 dB at tt_1v80_27c at its lowest on the seed-23 draw ("damsac design failures", entry 49).
 
-Other figures of the same CI run: OTA open-loop gain 79.6 to 80.5 dB and GBW 2.43 MHz (ss_1v62_70c) to 4.66 MHz (ff_1v98_0c), core supply 9.45 to 10.02 µA (ota_loop bench, extracted core); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.876 V and 1.987 V (avdd 1.98 V at ff), and the reference share leaves at most 7.0 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 34.76 and 33.20 fF on sump and sumn, and 29.17 and 28.91 fF on outp and outn (tools/pexcaps.py on the CI run's extracted core, as `make pex` prints them). The model without mismatch, from the five nominal runs of halving_error: decision noise 235 to 290 µV rms (the highest at ff_1v98_70c), and a 12-bit SNDR of 59.42 to 60.36 dB; its error budget is in "damsac converter model", Section 3. The supply current over one conversion is in the datasheet (`make supply`, outside CI): its 50 ns peak is 1.11 times the mean at tt_1v80_27c and ff_1v98_70c.
+Other figures of the same CI run: OTA open-loop gain 79.6 to 80.5 dB and GBW 2.43 MHz (ss_1v62_70c) to 4.66 MHz (ff_1v98_0c), core supply 9.45 to 10.02 µA (ota_loop bench, extracted core); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.876 V and 1.988 V (avdd 1.98 V at ff), and the reference share leaves at most 7.0 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 34.76 and 33.20 fF on sump and sumn, and 29.17 and 28.91 fF on outp and outn (tools/pexcaps.py on the CI run's extracted core, as `make pex` prints them). The model without mismatch, from the five nominal runs of halving_error: decision noise 235 to 290 µV rms (the highest at ff_1v98_70c), and a 12-bit SNDR of 59.37 to 60.28 dB; its error budget is in "damsac converter model", Section 3. The supply current over one conversion is in the datasheet (`make supply`, outside CI): its 50 ns peak is 1.11 times the mean at tt_1v80_27c and ff_1v98_70c.
 
 The conversion rows judge the first frame after reset. The convert and gain8 benches start from the converter's operating point with reset released at 1 µs, so the first frame already runs on settled bias, common mode and references; the controller marks that frame invalid only because after a real power-up it may not be. Reading it keeps a run to one frame. The frame that follows a real power-up is judged by the startup row, which ramps the supplies from 0 V and requires the first valid code (the second frame) to be within 6 LSB, and by gain8's second frame.
 
-CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 23.9 minutes on 8 cores: 17.2 minutes for the rows of signoff/damsac.toml, 6.0 minutes for its five planted faults, which signoff runs side by side, each fault's runs one after another, and under a minute for signoff/core.toml. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 34.9 to 68.4 s (median 47.1 s, 56 nominal runs, 10 and 12 bits) and 41.9 to 60.5 s for the 10 mismatch samples (median 49.3 s), gain8 78 to 98 s, startup 67 to 90 s. Two earlier CI runs of the same design and benches took 24.0 and 24.6 minutes with the same figures. The transient benches use the KLU solver, 1.6 times faster than ngspice's default with the same codes ("damsac design failures", entry 39). A first CI run of this design, with the 12-bit rows and the transient benches at reltol 1e-4 and a 10 ns step ceiling, took 35.3 minutes with the same verdicts; at reltol 3e-4 and a 25 ns ceiling every residue of the five 12-bit conversions at tt_1v80_27c moved by 1 µV or less (0.003 LSB at 12 bits) and the codes stayed the same, and the startup bench at reltol 1e-3 gave the same first code and common mode. The model's step fit keeps reltol 1e-4, since at 3e-4 its halving error moved by up to 0.0012 %.
+CPU time. The whole CI run (.ci/run on a clean clone beside shared/, with an empty HOME) took 26.1 minutes on 8 cores: 22.5 minutes for the rows of signoff/damsac.toml, 3.0 minutes for its six planted faults, which signoff runs side by side, each fault's runs one after another, and under a minute for signoff/core.toml. ngspice's analysis time of each run of that CI run (`make runtimes`, from the run logs): convert 41.9 to 85.6 s (median 55.1 s, 56 nominal runs, 10 and 12 bits) and 43.1 to 68.2 s for the 10 mismatch samples (median 51.1 s), gain8 91 to 126 s, startup 71 to 109 s. The CI run before it, of the same design with the comparator rows at the typical corner alone and the start-up faults rerunning all five corners, took 29.8 minutes (faults 8.0 minutes) and stopped at the datasheet ("damsac design failures", entry 58); the design before the step-charge cure took 23.9 to 24.6 minutes. The new rows' runs (the comparator over five samples at every corner with its offset search, the halving bench at the rate-11 period) and the model bench's longer PhiS (entry 49) add to it, and the share of each was not measured. The transient benches use the KLU solver, 1.6 times faster than ngspice's default with the same codes (entry 39); at reltol 3e-4 and a 25 ns ceiling every residue of the five 12-bit conversions at tt_1v80_27c moved by 1 µV or less against reltol 1e-4 and 10 ns, and the startup bench at reltol 1e-3 gave the same first code and common mode (entry 48). The model's step fit keeps reltol 1e-4, since at 3e-4 its halving error moved by up to 0.0012 %.
 
 Open items stand in signoff/pending, which CI prints. Every row of the specification is met but the two stretch rows (power_stretch and sndr_stretch), which gate nothing, and every planted fault is caught. Of the project's own rows, four are missed and recorded as out of reach, each with its attempts in doc/attempts/: sndr12_model, since at ff_1v98_70c the kT/C noise of the 1 pF units and the decision noise leave about 59.5 dB before any static error ("damsac converter model", Section 3; four attempts), and subtract_charge, add_charge and polarity_charge, since what remains of the step charge is the switches' mismatch at the summing nodes, which the present reference path carries into every share (three attempts). The list also holds figures that no CI row sees over its few samples or corners: the 1 dB margin of the 10-bit SNDR yield above, the 12-bit linearity aim, the comparator's offset after storage at 3 of 30 seeds, the voltage across comparator devices at ff_1v98_0c, and the rate-11 halving error at the ff_1v62_70c crossing. The next work is there too: the switched bias (rate[1:0]) and the drawing of the rest of the IP into one macro. The stretch rows are printed by every run and are not listed there.
 
@@ -202,12 +211,12 @@ The planted faults are [[fault]] entries that signoff applies to a copy, each a 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| startup_no_bias | the core's nbias pin tied to avss at the top level | startup |
-| startup_bias_swap | the core's nbias and pbias pins swapped at the top level | startup |
+| startup_no_bias | the core's nbias pin tied to avss at the top level | startup_slow (999 µs at ss_1v62_0c) |
+| startup_bias_swap | the core's nbias and pbias pins swapped at the top level | startup_slow (999 µs at ss_1v62_0c; at tt_1v80_27c the swapped part still starts in 11.5 µs) |
 | ctrl_decision_bit | each decision stored one bit low | ctrl_bench |
 | ctrl_frame_12bit | the frame left at 16 cycles at 12 bits, so the twelfth decision, the code and valid never come | ctrl_bench |
 | model_c2_small | both C2 units drawn 0.72% small, which LVS passes | halving_error (the model's halving ratio) |
-| reset_short_gap | the Y2 short's gate taken from the controller's c_p1 instead of the delayed p1_late, so the short opens with the C2 resets | reset_short_gap (0 ns at tt_1v80_27c and ff_1v98_0c) |
+| reset_short_gap | the Y2 short's gate taken from the controller's c_p1 instead of the delayed p1_late, so the short opens with the C2 resets | reset_short_gap (0 ns at every corner) |
 | layout_open_via | a via2 left out under the OTA's tail | LVS of the core (signoff/core.toml) |
 
 model_c2_small was aimed at sndr_model before the halving_error row existed. It now reruns the five nominal model runs of that row, not the twenty-five sampled runs of sndr_model, and its figure is the one that the slip moves first.

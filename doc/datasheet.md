@@ -19,10 +19,10 @@ damsac is a fully differential 10-bit successive-approximation ADC, with a 12-bi
 ## 1. Features
 
 - 10-bit conversion at 25 kS/s from a 400 kHz clock, 16 clock cycles a conversion
-- 12-bit conversion at 23.5 kS/s, 17 clock cycles a conversion, with a conversion error of −1.5 LSB to 0.548 LSB (12-bit LSB) over corners (signoff run, extracted core)
+- 12-bit conversion at 23.5 kS/s, 17 clock cycles a conversion, with a conversion error of −5.5 LSB to 4.5 LSB (12-bit LSB) over corners (signoff run, extracted core)
 - Full scale of ±0.8 V differential at 0.9 V common mode (1 LSB = 1.5625 mV at gain ×1)
 - Input gain of ×1 to ×8 and resolution of 6 to 12 bits, set by static pins
-- Conversion error of −0.5 LSB to 0.5 LSB at gain ×1 over process, 1.62 to 1.98 V and 0 to 70 °C, untrimmed (signoff run, extracted core)
+- Conversion error of −1.5 LSB to 1.5 LSB at gain ×1 over process, 1.62 to 1.98 V and 0 to 70 °C, untrimmed (signoff run, extracted core)
 - Analog supply power of 24.97 µW at tt_1v80_27c with the bias current counted (signoff run, extracted core)
 - Single 1.8 V supply, 1 µA bias current, external references
 - Core of 36,288 µm² (signoff run of the core, layout), with a common-centroid capacitor array
@@ -109,19 +109,19 @@ The figures come from the last `signoff run` of signoff/damsac.toml (SIGNOFF OPE
 | Row | Condition | Limit | Least | Greatest | Worst at | From | Run | Status |
 |---|---|---|---|---|---|---|---|---|
 | codes_typ | Transistors, typical: five inputs from -0.7 to +0.75 V, each within 3 LSB of ideal | −3 to 3 LSB | −0.5 LSB | 0.5 LSB | tt_1v80_27c vin=-0.7 | extracted core | signoff run, damsac.toml | met |
-| codes_corners | Transistors with extracted core, every corner: the same five inputs, each within 6 LSB | −6 to 6 LSB | −0.5 LSB | 0.5 LSB | tt_1v80_27c vin=-0.7 | extracted core | signoff run, damsac.toml | met |
-| offset_mismatch | Transistors, fixed-seed mismatch run, typical: zero-input offset within 5 LSB | −5 to 5 LSB | −0.5 LSB | 0.5 LSB | tt_1v80_27c vin=0.0 sample 1 | extracted core | signoff run, damsac.toml | met |
-| gain8_error | Transistors, every corner, gain x8: endpoint gain error from -90 and +90 mV after offset removal | −1.5 to 1.5 % FS | −0.2821 % FS | −0.0651 % FS | ss_1v62_0c | extracted core | signoff run, damsac.toml | met |
+| codes_corners | Transistors with extracted core, every corner: the same five inputs, each within 6 LSB | −6 to 6 LSB | −1.5 LSB | 1.5 LSB | ff_1v98_0c vin=0.75 | extracted core | signoff run, damsac.toml | met |
+| offset_mismatch | Transistors, fixed-seed mismatch run, typical: zero-input offset within 5 LSB | −5 to 5 LSB | −1.5 LSB | 1.5 LSB | tt_1v80_27c vin=0.0 sample 5 | extracted core | signoff run, damsac.toml | met |
+| gain8_error | Transistors, every corner, gain x8: endpoint gain error from -90 and +90 mV after offset removal | −1.5 to 1.5 % FS | −0.3906 % FS | −0.2821 % FS | ss_1v62_70c | extracted core | signoff run, damsac.toml | met |
 | power_typ | Transistors, typical, 27 C: analog supply power with the bias current, without reference or controller | ≤ 32 µW | 24.96 µW | 24.97 µW | tt_1v80_27c vin=0.75 | extracted core | signoff run, damsac.toml | met |
 | power_stretch (stretch) | Stretch: analog supply power at most 20 uW | ≤ 20 µW | 24.96 µW | 24.97 µW | tt_1v80_27c vin=0.75 | extracted core | signoff run, damsac.toml | missed (stretch, gates nothing) |
-| ota_pm | Extracted core, every corner: OTA differential loop phase margin with its integrating-phase load | ≥ 55° | 77.13° | 88.01° | ff_1v98_70c | extracted core | signoff run, damsac.toml | met |
+| ota_pm | Extracted core, every corner: OTA differential loop phase margin with its integrating-phase load | ≥ 55° | 77.13° | 88° | ff_1v98_70c | extracted core | signoff run, damsac.toml | met |
 | ota_pm_sampling | Every corner: OTA differential loop phase margin in the unity-gain offset-storage configuration | ≥ 45° | 53.51° | 65.78° | ff_1v98_70c | extracted core | signoff run, damsac.toml | met |
 | cmfb_pm | Every corner: common-mode loop phase margin with the integrating-phase load, at zero and full-scale differential output | ≥ 45° | 82.42° | 87.97° | ff_1v98_70c vdiff=0.0 | schematic | signoff run, damsac.toml | met |
 | preamp_pm | Every corner: comparator preamplifier phase margin in its offset-storage loop | ≥ 45° | 92.51° | 104.5° | ff_1v98_70c | schematic | signoff run, damsac.toml | met |
 | startup | Every corner: after a 10 us supply ramp, the OTA output common mode holds within 20 mV of 0.9 V | ≤ 20 µs | 10.2 µs | 10.37 µs | ss_1v62_0c | extracted core | signoff run, damsac.toml | met |
-| sndr_model | Model with mismatch-run capacitor ratios, worst corner: SNDR of a coherent -1 dBFS tone near 1 kHz | ≥ 56 dB | 56.25 dB | 58.14 dB | ss_1v62_0c sample 1 | model | signoff run, damsac.toml | met |
-| sndr_stretch (stretch) | Stretch: model SNDR at least 59 dB | ≥ 59 dB | 56.25 dB | 58.14 dB | ss_1v62_0c sample 1 | model | signoff run, damsac.toml | missed (stretch, gates nothing) |
-| model_agreement | Every corner: model code minus extracted-core transistor code for the same five inputs | −2 to 2 LSB | 0 LSB | 0 LSB | tt_1v80_27c vin=-0.7 | model | signoff run, damsac.toml | met |
+| sndr_model | Model with mismatch-run capacitor ratios, worst corner: SNDR of a coherent -1 dBFS tone near 1 kHz | ≥ 56 dB | 57.1 dB | 58.15 dB | ff_1v98_70c sample 5 | model | signoff run, damsac.toml | met |
+| sndr_stretch (stretch) | Stretch: model SNDR at least 59 dB | ≥ 59 dB | 57.1 dB | 58.15 dB | ff_1v98_70c sample 5 | model | signoff run, damsac.toml | missed (stretch, gates nothing) |
+| model_agreement | Every corner: model code minus extracted-core transistor code for the same five inputs | −2 to 2 LSB | 0 LSB | 1 LSB | ff_1v98_0c vin=0.75 | model | signoff run, damsac.toml | met |
 | ctrl_bench | Self-checking controller bench around the converter model: failed checks | ≤ 0 | 0 | 0 | tt_1v80_27c | controller bench | signoff run, damsac.toml | met |
 | ctrl_reset | Icarus reset test: outputs unknown after reset | ≤ 0 | 0 | 0 | tt_1v80_27c | controller bench | signoff run, damsac.toml | met |
 | flow_violations | OpenROAD flow on sky130_fd_sc_hd: routing, antenna and unrouted-net violations | ≤ 0 | 0 | 0 | tt_1v80_27c | controller flow | signoff run, damsac.toml | met |
@@ -130,18 +130,32 @@ The figures come from the last `signoff run` of signoff/damsac.toml (SIGNOFF OPE
 | flow_setup_fast | Setup slack at the fast Liberty corner with a 5% derate | ≥ 0 ns | 749.1 ns | 749.1 ns | tt_1v80_27c | controller flow | signoff run, damsac.toml | met |
 | flow_hold_fast | Hold slack at the fast Liberty corner with a 5% derate | ≥ 0 ns | 0.1813 ns | 0.1813 ns | tt_1v80_27c | controller flow | signoff run, damsac.toml | met |
 | gain2_codes_typ (own) | Transistors, typical, gain x2: residue -0.5 mV after the first step | −3 to 3 LSB | −0.18 LSB | −0.18 LSB | tt_1v80_27c gain=2 vin=0.19975 | extracted core | signoff run, damsac.toml | met |
-| gain4_codes_typ (own) | Transistors, typical, gain x4: residue -7 mV after the first step | −3 to 3 LSB | −0.02 LSB | −0.02 LSB | tt_1v80_27c gain=4 vin=0.09825 | extracted core | signoff run, damsac.toml | met |
-| gain8_codes_typ (own) | Transistors, typical, gain x8: residue -17.6 mV after the first step | −3 to 3 LSB | −0.236 LSB | −0.236 LSB | tt_1v80_27c gain=8 vin=0.0478 | extracted core | signoff run, damsac.toml | met |
+| gain4_codes_typ (own) | Transistors, typical, gain x4: residue -7 mV after the first step | −3 to 3 LSB | −1.02 LSB | −1.02 LSB | tt_1v80_27c gain=4 vin=0.09825 | extracted core | signoff run, damsac.toml | met |
+| gain8_codes_typ (own) | Transistors, typical, gain x8: residue -17.6 mV after the first step | −3 to 3 LSB | −1.236 LSB | −1.236 LSB | tt_1v80_27c gain=8 vin=0.0478 | extracted core | signoff run, damsac.toml | met |
 | gain2_codes_slow (own) | Transistors, ss_1v62_70c, gain x2: residue -6 mV after the first step | −6 to 6 LSB | −0.66 LSB | −0.66 LSB | ss_1v62_70c gain=2 vin=0.197 | extracted core | signoff run, damsac.toml | met |
-| gain4_codes_slow (own) | Transistors, ss_1v62_70c, gain x4: residue -15 mV after the first step | −6 to 6 LSB | 0.1 LSB | 0.1 LSB | ss_1v62_70c gain=4 vin=0.09625 | extracted core | signoff run, damsac.toml | met |
-| gain8_codes_slow (own) | Transistors, ss_1v62_70c, gain x8: residue -17.6 mV after the first step | −6 to 6 LSB | −0.236 LSB | −0.236 LSB | ss_1v62_70c gain=8 vin=0.0478 | extracted core | signoff run, damsac.toml | met |
-| comparator_over (own) | Highest internal node of the preamplifier and latch above avdd, every corner | ≤ 0.2 V | 0.06033 V | 0.0771 V | ff_1v98_0c | schematic | signoff run, damsac.toml | met |
-| comparator_under (own) | Lowest internal node of the preamplifier and latch below avss, every corner | ≥ −0.2 V | −0.142 V | −0.1083 V | ss_1v62_0c | schematic | signoff run, damsac.toml | met |
-| halving_error (own) | Model's halving error C1/C2 from the steps of a conversion, every corner, without mismatch | −0.025 to 0.025 % | −0.007185 % | −0.001749 % | ss_1v62_0c | model | signoff run, damsac.toml | met |
-| codes12_typ (own) | Transistors, typical, 12 bits: five inputs from -0.7 to +0.75 V, each within 6 LSB | −6 to 6 LSB | −0.548 LSB | 0.548 LSB | tt_1v80_27c bits=12 gain=1 vin=-0.3508 | extracted core | signoff run, damsac.toml | met |
-| codes12_corners (own) | Transistors with extracted core, every corner, 12 bits: the same inputs, each within 12 LSB | −12 to 12 LSB | −1.5 LSB | 0.548 LSB | ff_1v98_0c bits=12 gain=1 vin=0.75 | extracted core | signoff run, damsac.toml | met |
-| sndr12_model (own) | Model at 12 bits with the mismatch samples of sndr_model, every corner: SNDR of a coherent -1 dBFS tone | ≥ 59 dB | 56.91 dB | 60.33 dB | ss_1v62_0c sample 1 | model | signoff run, damsac.toml | missed |
-| model12_agreement (own) | Typical, 12 bits: model code minus extracted-core transistor code for the five inputs | −4 to 4 LSB | 0 LSB | 1 LSB | tt_1v80_27c bits=12 vin=-0.3508 | model | signoff run, damsac.toml | met |
+| gain4_codes_slow (own) | Transistors, ss_1v62_70c, gain x4: residue -15 mV after the first step | −6 to 6 LSB | −0.9 LSB | −0.9 LSB | ss_1v62_70c gain=4 vin=0.09625 | extracted core | signoff run, damsac.toml | met |
+| gain8_codes_slow (own) | Transistors, ss_1v62_70c, gain x8: residue -17.6 mV after the first step | −6 to 6 LSB | −1.236 LSB | −1.236 LSB | ss_1v62_70c gain=8 vin=0.0478 | extracted core | signoff run, damsac.toml | met |
+| comparator_over (own) | Highest internal node of the preamplifier and latch above avdd, every corner, five samples | ≤ 0.2 V | 0.06773 V | 0.09489 V | ff_1v98_0c sample 3 | schematic | signoff run, damsac.toml | met |
+| comparator_under (own) | Lowest internal node of the preamplifier and latch below avss, every corner, five samples | ≥ −0.2 V | −0.1429 V | −0.07916 V | tt_1v80_27c sample 4 | schematic | signoff run, damsac.toml | met |
+| comparator_stack (own) | Lowest NAND stack node of the output latch below avss, every corner, five samples | ≥ −0.15 V | −0.09181 V | −0.0498 V | ff_1v98_70c sample 2 | schematic | signoff run, damsac.toml | met |
+| comparator_decisions (own) | Wrong decisions of the whole comparator at +-1 mV and +-0.4 V after offset storage, every corner, five samples | ≤ 0 | 0 | 0 | tt_1v80_27c sample 1 | schematic | signoff run, damsac.toml | met |
+| comparator_offset (own) | Input-referred offset of the whole comparator after offset storage, within 2.5 LSB, every corner, five samples | −3.9 to 3.9 mV | −0.3125 mV | 0.3125 mV | ff_1v98_70c sample 5 | schematic | signoff run, damsac.toml | met |
+| latch_errors (own) | Wrong decisions of the bare latch at 1 mV, every corner, nominal | ≤ 0 | 0 | 0 | tt_1v80_27c | schematic | signoff run, damsac.toml | met |
+| latch_decision (own) | Slowest 1 mV decision of the bare latch, strobe to comp, every corner, nominal | ≤ 100 ns | 17.7 ns | 21.18 ns | ss_1v62_0c | schematic | signoff run, damsac.toml | met |
+| halving_error (own) | Model's halving error C1/C2 from the steps of a conversion, every corner, without mismatch | −0.025 to 0.025 % | −0.007382 % | −0.002343 % | ss_1v62_0c | model | signoff run, damsac.toml | met |
+| halving_rate11 (own) | Transistors, every corner: fitted halving error of three shares in a row at a 0.59 us period | −0.025 to 0.025 % | −0.007287 % | 0.01482 % | ss_1v62_70c period=5.9e-07 | extracted core | signoff run, damsac.toml | met |
+| subtract_charge (own) | Model's fitted switch charge of a subtracting step at the integrator output, every corner, five samples | −0.05 to 0.05 mV | −0.05625 mV | 0.1655 mV | ff_1v98_0c sample 4 | model | signoff run, damsac.toml | missed |
+| add_charge (own) | Model's fitted switch charge of an adding step at the integrator output, every corner, five samples | −0.05 to 0.05 mV | −0.04649 mV | 0.1502 mV | ff_1v98_70c sample 5 | model | signoff run, damsac.toml | missed |
+| polarity_charge (own) | Subtracting minus adding step charge, every corner, five samples | −0.02 to 0.02 mV | −0.07548 mV | 0.212 mV | ff_1v98_0c sample 4 | model | signoff run, damsac.toml | missed |
+| phase_gap_min (own) | Shortest non-overlap gap of the phase driver, every corner | ≥ 3 ns | 4.389 ns | 13.24 ns | ff_1v98_0c | schematic | signoff run, damsac.toml | met |
+| phase_gap_max (own) | Longest non-overlap gap of the phase driver, every corner | ≤ 30 ns | 9.621 ns | 28.03 ns | ss_1v62_70c | schematic | signoff run, damsac.toml | met |
+| reset_short_gap (own) | From the C2 resets' opening to the Y2 short's, every corner | 3 to 30 ns | 4.935 ns | 13.88 ns | ff_1v98_0c | schematic | signoff run, damsac.toml | met |
+| short_share_gap (own) | From the Y2 short's opening to the share's closing, every corner | 3 to 30 ns | 5.688 ns | 15.92 ns | ff_1v98_0c | schematic | signoff run, damsac.toml | met |
+| codes12_typ (own) | Transistors, typical, 12 bits: five inputs from -0.7 to +0.75 V, each within 6 LSB | −6 to 6 LSB | −3.5 LSB | 2.5 LSB | tt_1v80_27c bits=12 gain=1 vin=0.75 | extracted core | signoff run, damsac.toml | met |
+| codes12_corners (own) | Transistors with extracted core, every corner, 12 bits: the same inputs, each within 12 LSB | −12 to 12 LSB | −5.5 LSB | 4.5 LSB | ff_1v98_70c bits=12 gain=1 vin=0.75 | extracted core | signoff run, damsac.toml | met |
+| sndr12_model (own) | Model at 12 bits with the mismatch samples of sndr_model, every corner: SNDR of a coherent -1 dBFS tone | ≥ 59 dB | 58.87 dB | 60.4 dB | ff_1v98_70c sample 4 | model | signoff run, damsac.toml | missed |
+| model12_agreement (own) | Typical, 12 bits: model code minus extracted-core transistor code for the five inputs | −4 to 4 LSB | 0 LSB | 1 LSB | tt_1v80_27c bits=12 vin=-0.7 | model | signoff run, damsac.toml | met |
+| startup_slow (own) | Slow and cold: the OTA output common mode within 20 mV of 0.9 V after the supply ramp, as startup | ≤ 20 µs | 10.37 µs | 10.37 µs | ss_1v62_0c | extracted core | signoff run, damsac.toml | met |
 | ota_pm | Extracted core, every corner: OTA phase margin at least 55 degrees with its integrating-phase load | ≥ 55° | 78.35° | 88.76° | ff_1v98_70c | extracted core alone | signoff run, core.toml | met |
 
 ## 5. Typical performance curves
@@ -176,11 +190,11 @@ The table below sums up doc/linearity12.csv, 30 mismatch seeds of the model.
 
 | Figure | Value |
 |---|---|
-| Worst INL | −6.231 LSB (seed 3) |
-| Worst DNL | 6.2 LSB (seed 3) |
-| Missing codes | at most 8 in one seed, 3 of 30 seeds with any |
-| SNDR | 58.17 dB to 60.11 dB |
-| ENOB | 9.37 bit to 9.693 bit |
+| Worst INL | 6.671 LSB (seed 8) |
+| Worst DNL | 3.812 LSB (seed 4) |
+| Missing codes | at most 11 in one seed, 17 of 30 seeds with any |
+| SNDR | 59.05 dB to 60.25 dB |
+| ENOB | 9.517 bit to 9.716 bit |
 
 ![INL and DNL](linearity12.png)
 
@@ -201,10 +215,10 @@ The figures below are averages over one conversion of +10 mV at gain ×1, from `
 | bias cell | 1.11 µA | avdd |
 | core (OTA, CMFB) | 9.75 µA | avdd |
 | preamplifier | 1.86 µA | avdd |
-| latch | 26 nA | avdd |
-| switches | −0.094 nA | avdd |
+| latch | 27 nA | avdd |
+| switches | −0.13 nA | avdd |
 | ibias pin | 1.12 µA | avdd |
-| phase driver (dvdd) | 0.38 µA | dvdd, not counted |
+| phase driver (dvdd) | 0.47 µA | dvdd, not counted |
 | total on avdd, ibias included | 13.87 µA | avdd |
 
 The analog supply power of that run is 24.96 µW.
@@ -219,8 +233,8 @@ The table below gives the mean avdd current of the conversion and the highest av
 
 | Corner | Mean | Peak | 10 ns | 50 ns | 250 ns |
 |---|---|---|---|---|---|
-| tt_1v80_27c | 13.87 µA | 238.90 µA | 1.29 | 1.11 | 1.02 |
-| ff_1v98_70c | 14.11 µA | 279.00 µA | 1.20 | 1.11 | 1.08 |
+| tt_1v80_27c | 13.87 µA | 239.00 µA | 1.28 | 1.11 | 1.02 |
+| ff_1v98_70c | 14.11 µA | 279.10 µA | 1.20 | 1.11 | 1.08 |
 
 ![avdd current](supply_current.png)
 
@@ -267,7 +281,14 @@ Conversions start at the first rising clock edge after rst_n is released and fol
 
 The items below stand in signoff/pending and are printed by every `make test`.
 
-- switched-bias is open: rate[1:0] and the switched bias of the OTA, CMFB and preamplifier for 10 to 100 kS/s are not built yet; the 12-bit mode runs at today's bias and 400 kHz clock.
+- switched-bias is open: rate[1:0] and the switched bias of the OTA, CMFB and preamplifier for 10 to 100 kS/s are not built yet; the 12-bit mode runs at today's bias and 400 kHz clock; design review findings 23, 24, 37 (the order of rate and clock changes, gain[2:0] registered at cycle 0) and 38 (the CI time of its rows) come with it.
 - macro is open: the comparator, switches, sampler and phase driver are not drawn yet, and there is no macro with its GDS and LEF; only the core and the bias cell are drawn.
-- Row sndr12_model is open: out of reach with 1 pF units (three attempts in the out_of_reach records of the row): at ff_1v98_70c the model's kT/C noise alone is 479 uV rms at 12 bits and the decision noise 290 uV, which with quantization leave 59.45 dB before any static error ("damsac converter model", Section 3); best figure 56.91 dB, the lowest of the five samples over the five corners.
-- sndr-margin is open: the model's 10-bit SNDR over thirty samples of the project's own draw at every corner (make yield, seed 11) is 56.13 to 58.25 dB; every sample meets 56 dB, but 13 of 150 miss the 1 dB of margin (57 dB; best figure 56.13 dB at ff_1v98_70c); three recorded attempts, the halving error cut at its cause and the decision noise cut by 15 fF on the preamplifier outputs (both kept), and a short of the C2 bottom plates against the polarity step charge, which lost up to 2.3 dB at the slow corners and was taken out ("damsac design failures", entries 42 and 47).
+- Row sndr12_model is open: out of reach with 1 pF units (four attempts in the out_of_reach records of the row): at ff_1v98_70c the model's kT/C noise alone is 479 uV rms at 12 bits and the decision noise 290 uV, which with quantization leave 59.45 dB before any static error ("damsac converter model", Section 3); best figure 58.87 dB at ff_1v98_70c sample 4, the lowest of the five samples over the five corners (56.91 dB before the step-charge cure).
+- Row subtract_charge is open: out of reach with today's reference path (three attempts in the out_of_reach records of the row): the step charge that remains is the switches' mismatched channel charge turned into an offset between the summing nodes, which each share carries with the step's sign; best figure 0.165 mV at ff_1v98_0c sample 4 against 0.05 mV.
+- Row add_charge is open: out of reach with today's reference path (three attempts in the out_of_reach records of the row), for the reason of subtract_charge; best figure 0.150 mV at ff_1v98_70c sample 5 against 0.05 mV.
+- Row polarity_charge is open: out of reach with today's reference path (three attempts in the out_of_reach records of the row), for the reason of subtract_charge; best figure 0.212 mV at ff_1v98_0c sample 4 against 0.02 mV, and without mismatch 0.039 mV at ss_1v62_0c and -0.049 mV at ff_1v98_70c.
+- sndr-margin is open: the model's 10-bit SNDR over thirty samples of the project's own draw at every corner (make yield, seed 11) is 56.80 to 58.38 dB; every sample meets 56 dB, but 2 of 150 miss the 1 dB of margin (57 dB; best figure 56.80 dB at ff_1v98_70c, 13 of 150 before the step-charge cure); four recorded attempts, the halving error cut at its cause and the decision noise cut by 15 fF on the preamplifier outputs, a short of the C2 bottom plates that was taken out, and the reference switches sized for the rate-11 clock with the short on a late fall of Phi1 (kept) ("damsac design failures", entries 42, 47 and 49 to 52).
+- The +6.20 LSB, 3 seeds), set by the step-charge difference that polarity_charge holds and does not yet meet ("damsac design failures", entry 54); best figures DNL +3.81 LSB, lowest SNDR 59.05 dB (linearity12-aim) is the 12-bit ramp at thirty seeds at tt_1v80_27c (make linearity BITS=12, model) aims at no missing code and DNL within 1 LSB; after the step-charge cure it gives DNL -1.00 to +3.81 LSB and missing codes at 17 of 30 seeds (before.
+- halving-crossing is open: at the ff_1v62_70c crossing (fast, hot, 1.62 V), outside the corners that halving_rate11 holds, the halving bench's fitted error is +0.031% at the rate-11 period of 0.59 us against the row's 0.025%, and +0.028% and +0.022% at 1.2 and 2.5 us, so it is not the switches' settling; its cause is not found yet and is to be read with the switched bias, which builds rate 11 ("damsac runs outside CI", Section 2).
+- comparator-offset is open: after offset storage the whole comparator decides +1 mV wrong at 3 of 30 seeds (70007, 70028, 70029) at every corner (runs/comparator.toml, seed 7, schematic); the preamplifier's offset left after storage is 1.08 to 1.13 mV there against the 1 mV that the comparator must resolve; the largest residual offset is 1.31 mV at ff_1v98_0c and ff_1v98_70c and 1.56 mV at ss_1v62_0c; the cure lies in the preamplifier's offset storage and is not tried yet ("damsac design failures", entry 57).
+- The the preamplifier pair's drain net3 at -0.162 V (2.14 V drain to well on M2 and M5, 2.12 V drain to source on M2), strobe_b at +0.094 V (2.07 V on M8 to M11 and M24), the stack node net6 at -0.06 V (2.04 V on M18) and azb of the phase driver at -0.04 V (2.02 V on preamplifier switches); a 1 um MIM on net2 and net3 brought net3 to -0.093 V in a trial, still over 1.98 V, and was not kept; read at that one corner and seed only (device-voltage-ff) is at ff_1v98_0c, where the rails are 1.98 V apart, nodes of the comparator leave the rails by up to 0.16 V and put more than 1.98 V across devices (comparator bench, seed 70001).
