@@ -324,6 +324,8 @@ The comparator bench was run again over thirty seeds at every corner on the latc
 
 Every node stays within 0.2 V of the rails at every seed, and the NAND stack nodes, which reached -0.190 V at ss_1v62_0c before their capacitors, stay above -0.102 V ("damsac design failures", entry 56). The residual offset is read by a six-step search after offset storage, in steps of 2 mV down to 0.0625 mV. Seeds 70007, 70028 and 70029 keep 1.19 to 1.56 mV and decide +1 mV wrong twice at every corner (entry 57). At ff_1v98_0c, where the rails are 1.98 V apart, the nodes that leave them put up to 2.14 V across the preamplifier pair's M2 and M5 (drain to well), 2.07 V across the strobe inverter's devices and 2.04 V across M18 at seed 70001. Both stay in signoff/pending.
 
+Conversions near a decision threshold on the cured design, every node read. Two conversions at inputs of their own, on the extracted core, with ``signoff sim signoff/damsac.toml convert --corner C --samples 0 --at vin=V --at gain=1 --at bits=N``, each run again without its save list so that all 1,822 nodes were written: at ff_1v98_70c, 10 bits and vin = +293.828 mV, 0.05 LSB above the edge of code 700, the code is 699, one code low, as the gain that the wider reference switch takes away predicts (entry 55); at tt_1v80_27c, 12 bits and vin = +123.4875 mV the code is 2363 (-0.63 LSB), one code below the ideal 2364, which the input lies 0.13 LSB above. Leaving out the controller's bridge nodes (pa_*), which are not circuit nodes, the highest node is xlatch.strobe_b, 0.095 V above avdd at ff_1v98_70c, and the lowest is the stack node net2 of the phase driver's new delay gate (xphase.xg1), 0.180 V below avss at tt_1v80_27c and 0.171 V at ff_1v98_70c, 20 mV inside the 0.2 V. The refsw nodes stay within 2 mV of the rails. The phase-driver bench alone, run again without its save list at every corner, puts that node at -0.111 to -0.154 V. At ff_1v98_70c the delay gate's node puts about 2.15 V across its devices, which joins the item on device voltages in signoff/pending.
+
 6. Other gains and resolutions
 ==============================
 
