@@ -288,7 +288,7 @@ The items below stand in signoff/pending and are printed by every `make test`.
 - Row add_charge is open: out of reach with today's reference path (three attempts in the out_of_reach records of the row), for the reason of subtract_charge; best figure 0.150 mV at ff_1v98_70c sample 5 against 0.05 mV.
 - Row polarity_charge is open: out of reach with today's reference path (three attempts in the out_of_reach records of the row), for the reason of subtract_charge; best figure 0.212 mV at ff_1v98_0c sample 4 against 0.02 mV, and without mismatch 0.039 mV at ss_1v62_0c and -0.049 mV at ff_1v98_70c.
 - sndr-margin is open: the model's 10-bit SNDR over thirty samples of the project's own draw at every corner (make yield, seed 11) is 56.80 to 58.38 dB; every sample meets 56 dB, but 2 of 150 miss the 1 dB of margin (57 dB; best figure 56.80 dB at ff_1v98_70c, 13 of 150 before the step-charge cure); four recorded attempts, the halving error cut at its cause and the decision noise cut by 15 fF on the preamplifier outputs, a short of the C2 bottom plates that was taken out, and the reference switches sized for the rate-11 clock with the short on a late fall of Phi1 (kept) ("damsac design failures", entries 42, 47 and 49 to 52).
-- The +6.20 LSB, 3 seeds), set by the step-charge difference that polarity_charge holds and does not yet meet ("damsac design failures", entry 54); best figures DNL +3.81 LSB, lowest SNDR 59.05 dB (linearity12-aim) is the 12-bit ramp at thirty seeds at tt_1v80_27c (make linearity BITS=12, model) aims at no missing code and DNL within 1 LSB; after the step-charge cure it gives DNL -1.00 to +3.81 LSB and missing codes at 17 of 30 seeds (before.
+- linearity12-aim is open: the 12-bit ramp at thirty seeds at tt_1v80_27c (make linearity BITS=12, model) aims at no missing code and DNL within 1 LSB; after the step-charge cure it gives DNL -1.00 to +3.81 LSB and missing codes at 17 of 30 seeds (+6.20 LSB and 3 seeds before the cure), set by the step-charge difference that polarity_charge holds and does not yet meet ("damsac design failures", entry 54); best figures DNL +3.81 LSB, lowest SNDR 59.05 dB.
 - halving-crossing is open: at the ff_1v62_70c crossing (fast, hot, 1.62 V), outside the corners that halving_rate11 holds, the halving bench's fitted error is +0.031% at the rate-11 period of 0.59 us against the row's 0.025%, and +0.028% and +0.022% at 1.2 and 2.5 us, so it is not the switches' settling; its cause is not found yet and is to be read with the switched bias, which builds rate 11 ("damsac runs outside CI", Section 2).
 - comparator-offset is open: after offset storage the whole comparator decides +1 mV wrong at 3 of 30 seeds (70007, 70028, 70029) at every corner (runs/comparator.toml, seed 7, schematic); the preamplifier's offset left after storage is 1.08 to 1.13 mV there against the 1 mV that the comparator must resolve; the largest residual offset is 1.31 mV at ff_1v98_0c and ff_1v98_70c and 1.56 mV at ss_1v62_0c; the cure lies in the preamplifier's offset storage and is not tried yet ("damsac design failures", entry 57).
-- The the preamplifier pair's drain net3 at -0.162 V (2.14 V drain to well on M2 and M5, 2.12 V drain to source on M2), strobe_b at +0.094 V (2.07 V on M8 to M11 and M24), the stack node net6 at -0.06 V (2.04 V on M18) and azb of the phase driver at -0.04 V (2.02 V on preamplifier switches); a 1 um MIM on net2 and net3 brought net3 to -0.093 V in a trial, still over 1.98 V, and was not kept; read at that one corner and seed only (device-voltage-ff) is at ff_1v98_0c, where the rails are 1.98 V apart, nodes of the comparator leave the rails by up to 0.16 V and put more than 1.98 V across devices (comparator bench, seed 70001).
+- device-voltage-ff is open: at ff_1v98_0c, where the rails are 1.98 V apart, nodes of the comparator leave the rails by up to 0.16 V and put more than 1.98 V across devices in the comparator bench at seed 70001; the worst are the preamplifier pair's drain net3 at -0.162 V (2.14 V drain to well on M2 and M5, 2.12 V drain to source on M2), strobe_b at +0.094 V (2.07 V on M8 to M11 and M24), the stack node net6 at -0.06 V (2.04 V on M18) and azb of the phase driver at -0.04 V (2.02 V on preamplifier switches); a 1 um MIM on net2 and net3 brought net3 to -0.093 V in a trial, still over 1.98 V, and was not kept; read at that one corner and seed only; in the phase driver the new delay gate's stack node (xphase.xg1.net2) reaches -0.171 V in a conversion at ff_1v98_70c, about 2.15 V across its devices ("damsac runs outside CI", Section 5).
