@@ -148,7 +148,7 @@ The layout checks of the same run are listed below.
 
 ### 7.1 Bias current
 
-A current of 1 µA must flow into ibias, for example from a pMOS mirror of the chip's reference current on avdd. The pin sits at the gate voltage of an nMOS diode, which biases every nMOS tail and load of the OTA, the CMFB and the preamplifier directly, and the bias cell copies the current once into the pMOS diode of their pMOS devices. The benches drive ibias with an ideal 1 µA source in parallel with 10 MΩ. The figures of section 4 were taken at that current only, and the OTA bandwidth and the settling of each step scale with it. The bias cell draws a further {{power.i_bias_ua}} from avdd (power_blocks run of section 5.4, extracted layout).
+A current of 1 µA must flow into ibias, for example from a pMOS mirror of the chip's reference current on avdd. The pin sits at the gate voltage of an nMOS diode, which biases every nMOS tail and load of the OTA, the CMFB and the preamplifier directly, and the bias cell copies the current once into the pMOS diode of their pMOS devices. The benches drive ibias with an ideal 1 µA source in parallel with 10 MΩ. The 10 MΩ adds about 0.12 µA, so the ibias pin carries {{power.i_ibias_ua}} at tt_1v80_27c (power_blocks run of section 5.4, extracted layout), and the figures of section 4 were taken with that drive, not at exactly 1 µA. The supply power, the OTA bandwidth and the settling of each step scale with the pin's current. The bias cell draws a further {{power.i_bias_ua}} from avdd in the same run.
 
 ### 7.2 References and common mode
 
