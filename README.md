@@ -80,7 +80,7 @@ Mismatch at the worst corners, outside CI (doc/corners.rst, Section 5): thirty s
 
 SNDR yield, outside CI (`make yield`, runs/yield.toml, seed 11: thirty mismatch samples of the project's own draw at every corner, model; doc/yield.rst). Before the repairs of design review findings 19 to 22 and 26, a draw of thirty samples at ff_1v98_70c in the design review gave two samples below 56 dB (54.82 and 55.79 dB), and this draw gave 56.00 dB at its lowest there. With the design of this commit, which carries the step-charge cure, the 10-bit SNDR is 56.80 to 58.38 dB over the 150 samples, lowest at ff_1v98_70c, and the 12-bit SNDR 58.40 to 60.63 dB. Every sample reaches 56 dB, and 2 of 150 fall short of 57 dB, the 1 dB of margin that the design aims at (13 of 150 before the cure, lowest 56.13 dB), so that margin stays open in signoff/pending. A second draw of thirty (seed 23) at ss_1v62_0c, where another draw had put a sample at 55.44 dB, gives 57.55 to 58.37 dB at 10 bits and 59.37 to 60.66 dB at 12 bits, against 56.11 to 58.25 and 56.86 to 60.57 dB on the design before the cure; and at tt_1v80_27c 57.45 to 58.11 and 59.23 to 60.15 dB (`signoff sim runs/yield.toml model --corner C --samples 30 --seed 23`). Much of the loss at ss_1v62_0c was the model bench's own: it ended ΦS after 2 µs, with the OTA's common mode still settling, while the controller holds ΦS for 7.5 µs. With only the bench corrected, the design before the cure gives 57.40 dB at ss_1v62_0c and 56.96 dB at tt_1v80_27c at its lowest on the seed-23 draw ("damsac design failures", entry 49).
 
-Other figures of the same CI run: OTA open-loop gain 79.6 to 80.5 dB and GBW 2.43 MHz (ss_1v62_70c) to 4.66 MHz (ff_1v98_0c), core supply 9.45 to 10.02 µA (ota_loop bench, extracted core; like every bench, it drives ibias with 1 µA and 10 MΩ beside it, 1.12 µA into the pin at tt_1v80_27c, and the GBW and the core supply scale with that current); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.876 V and 1.988 V (avdd 1.98 V at ff), and the reference share leaves at most 7.0 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 34.76 and 33.20 fF on sump and sumn, and 29.17 and 28.91 fF on outp and outn (tools/pexcaps.py on the CI run's extracted core, as `make pex` prints them). The model without mismatch, from the five nominal runs of halving_error: decision noise 235 to 290 µV rms (the highest at ff_1v98_70c), and a 12-bit SNDR of 59.37 to 60.28 dB; its error budget is in "damsac converter model", Section 3. The supply current over one conversion is in the datasheet (`make supply`, outside CI): its 50 ns peak is 1.11 times the mean at tt_1v80_27c and ff_1v98_70c.
+Other figures of the same CI run: OTA open-loop gain 79.6 to 80.5 dB and GBW 2.43 MHz (ss_1v62_70c) to 4.66 MHz (ff_1v98_0c), core supply 9.45 to 10.02 µA (ota_loop bench, extracted core; like every bench, it drives ibias with 1 µA and 10 MΩ beside it, which put 1.12 µA into the pin at tt_1v80_27c in the power_blocks run (by hand, outside CI, extracted core; datasheet Section 5.4), and the GBW and the core supply scale with that current); the output common mode at the end of ΦS in the first two frames after start-up 0.900 to 0.903 V (startup bench); in every conversion the comparator inputs pre_p and pre_n stay between 0.876 V and 1.988 V (avdd 1.98 V at ff), and the reference share leaves at most 7.0 µV between X1 and X2 at the end of the first Φ2 (convert bench). The extracted core carries 9.10 fF on x1p and x2p and 9.81 fF on x1n and x2n (Cx1 - Cx2 = 0.00 fF), 34.76 and 33.20 fF on sump and sumn, and 29.17 and 28.91 fF on outp and outn (tools/pexcaps.py on the CI run's extracted core, as `make pex` prints them). The model without mismatch, from the five nominal runs of halving_error: decision noise 235 to 290 µV rms (the highest at ff_1v98_70c), and a 12-bit SNDR of 59.37 to 60.28 dB; its error budget is in "damsac converter model", Section 3. The supply current over one conversion is in the datasheet (`make supply`, outside CI): its 50 ns peak is 1.11 times the mean at tt_1v80_27c and ff_1v98_70c.
 
 The conversion rows judge the first frame after reset. The convert and gain8 benches start from the converter's operating point with reset released at 1 µs, so the first frame already runs on settled bias, common mode and references; the controller marks that frame invalid only because after a real power-up it may not be. Reading it keeps a run to one frame. The frame that follows a real power-up is judged by the startup row, which ramps the supplies from 0 V and requires the first valid code (the second frame) to be within 6 LSB, and by gain8's second frame.
 
@@ -102,7 +102,7 @@ The drawn core is 205 × 177 µm (core.area_um2 = 36,288 µm²), with the bias c
 | dvdd, dvss | supply | = avdd | controller and phase driver |
 | vinp, vinn | in | 0.9 V ± 0.4 V each | 1 kΩ each |
 | vrefp, vrefn, vcm | in | 1.3 V, 0.5 V, 0.9 V | 100 Ω each, 100 pF kit MIM decoupling outside the IP |
-| ibias | in | 1 µA sunk into the IP | 1 µA source in parallel with 10 MΩ: 1.12 µA into the pin at tt_1v80_27c |
+| ibias | in | 1 µA sunk into the IP | 1 µA source in parallel with 10 MΩ: 1.12 µA into the pin at tt_1v80_27c (power_blocks run, extracted core) |
 | clk | in | 400 kHz, dvdd logic | 5 ns edges through 100 Ω |
 | rst_n | in | dvdd logic | low until 30 µs after the supply ramp starts |
 | gain[2:0] | in | static | ×1 to ×8 (gain − 1) |
